@@ -1,0 +1,133 @@
+# ============================================================================
+# post.py   Figures of the transient benches from their records
+# ============================================================================
+# The sign-off command runs these after the deck, with the run folder in
+# SIGNOFF_DIR and the supply in SIGNOFF_VDD.
+
+import os
+import sys
+from pathlib import Path
+
+from flaxsig.bitstream import equivalent_input, ones_density
+from flaxsig.records import bits_from_q, crossings, read_wrdata, sample
+from flaxsig.settling import settle_time
+from flaxsig.spectrum import sndr
+
+PERIOD    = 15.625e-9
+FS        = 1.0 / PERIOD
+BAND      = 500e3
+STROBE    = 0.5e-9
+HOLD_END  = 0.5e-9
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise ValueError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# Integrator step
+# ----------------------------------------------------------------------------
+
+def integrator_step(folder, vdd):
+    """Settling of the two held phase-2 steps and the worse of them."""
+    record = read_wrdata(folder / "integrator_step.txt")
+    t, vint, p2 = record.time, record.values[:, 0], record.values[:, 1]
+    starts = crossings(t, p2, vdd / 2, rising=True)
+    ends = crossings(t, p2, vdd / 2, rising=False)
+
+    # The two held phases are the last two rises of p2
+    if starts.size < 2:
+        raise ValueError("fewer than two phase-2 rises in the record")
+    times = []
+    for start in starts[-2:]:
+        later = ends[ends > start]
+        stop = (later[0] if later.size else t[-1]) - HOLD_END
+        keep = t <= stop
+        step = (sample(t, vint, [stop]) - sample(t, vint, [start]))[0]
+        sense = "rise" if step > 0 else "fall"
+        times.append(settle_time(t[keep], vint[keep], start))
+        show(f"step_{sense}_mv", 1e3 * step)
+        show(f"settle_{sense}_ns", 1e9 * times[-1])
+    show("settle_ns", 1e9 * max(times))
+
+
+# ----------------------------------------------------------------------------
+# Modulator records
+# ----------------------------------------------------------------------------
+
+def decisions(folder, name, vdd, first, count):
+    """The count bits decided from the strobe after first on, and vint at each
+    of those strobes and the one after the last bit."""
+    record = read_wrdata(folder / name)
+    t, vint, p1, q = (record.time, record.values[:, 0], record.values[:, 1],
+                      record.values[:, 2])
+    rises = crossings(t, p1, vdd / 2, rising=True)
+    rises = rises[rises > first]
+    if rises.size < count + 1:
+        raise ValueError(f"{rises.size} strobes after {first * 1e9:.4g} ns, "
+                         f"{count + 1} needed")
+    rises = rises[:count + 1]
+
+    # q settles within phase 1, so it is read half a period after the strobe
+    bits = bits_from_q(t, q, rises[:-1] + PERIOD / 2, vdd)
+    vint_at = sample(t, vint, rises - STROBE)
+    return bits, vint_at
+
+
+def modulator(folder, vdd, first, count):
+    bits, vint_at = decisions(folder, "modulator.txt", vdd, first, count)
+    show("density", ones_density(bits))
+    show("input_mv", 1e3 * equivalent_input(bits, vint_at[0], vint_at[-1]))
+
+
+def offset(folder, vdd, first, count):
+    bits, vint_at = decisions(folder, "offset.txt", vdd, first, count)
+    show("offset_mv", 1e3 * equivalent_input(bits, vint_at[0], vint_at[-1]))
+
+
+def spectrum(folder, vdd, first, count, tone_bin):
+    bits, _ = decisions(folder, "spectrum.txt", vdd, first, count)
+    result = sndr(bits, FS, BAND, tone_bin * FS / count)
+    show("sndr_db", result.sndr_db)
+    show("snr_db", result.snr_db)
+
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
+
+def main(argv):
+    usage = ("usage: python3 -m flaxsig.post integrator_step\n"
+             "       python3 -m flaxsig.post modulator|offset FIRST_NS COUNT\n"
+             "       python3 -m flaxsig.post spectrum FIRST_NS COUNT TONE_BIN")
+    if len(argv) < 2:
+        raise SystemExit(usage)
+    bench, numbers = argv[1], argv[2:]
+    folder, vdd = run_folder(), supply()
+    if bench == "integrator_step" and not numbers:
+        integrator_step(folder, vdd)
+    elif bench in ("modulator", "offset") and len(numbers) == 2:
+        first, count = float(numbers[0]) * 1e-9, int(numbers[1])
+        {"modulator": modulator, "offset": offset}[bench](folder, vdd, first, count)
+    elif bench == "spectrum" and len(numbers) == 3:
+        spectrum(folder, vdd, float(numbers[0]) * 1e-9, int(numbers[1]), int(numbers[2]))
+    else:
+        raise SystemExit(usage)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,102 @@
+# ============================================================================
+# test_post.py   Bench post scripts on synthetic records
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from flaxsig import ideal_modulator, ones_density
+from flaxsig.post import PERIOD, decisions, integrator_step
+
+VDD = 1.2
+T0 = 150e-9
+
+
+def write_record(path, t, *columns):
+    rows = [value for column in columns for value in (t, column)]
+    np.savetxt(path, np.column_stack(rows))
+
+
+def loop_record(path, u, cycles, vint0=0.02):
+    """A record of vint, p1 and q from the ideal loop, one strobe a period."""
+    bits, vint = ideal_modulator(u, cycles, vint0=vint0)
+    t = np.arange(0.0, T0 + (cycles + 1) * PERIOD, 0.05e-9)
+    k = np.floor((t - T0) / PERIOD).astype(int)
+    phase = (t - T0) - k * PERIOD
+    p1 = np.where((k >= 0) & (phase < PERIOD / 2), VDD, 0.0)
+
+    # q follows the decision 1 ns after the strobe, vint moves in phase 2
+    decided = np.clip(np.where(phase >= 1e-9, k, k - 1), -1, cycles - 1)
+    q = np.where(decided >= 0, VDD * bits[np.maximum(decided, 0)], 0.0)
+    settled = np.clip(np.where(phase >= PERIOD / 2, k + 1, k), 0, cycles)
+    v = 0.6 + vint[settled]
+    write_record(path, t, v, p1, q)
+    return bits, vint
+
+
+def test_decisions_match_the_loop(tmp_path):
+    bits, vint = loop_record(tmp_path / "modulator.txt", 0.075, 80)
+    got, vint_at = decisions(tmp_path, "modulator.txt", VDD, T0 + 15.5 * PERIOD, 64)
+    np.testing.assert_array_equal(got, bits[16:80])
+    np.testing.assert_allclose(vint_at, 0.6 + vint[16:81], atol=1e-9)
+    assert ones_density(got) == pytest.approx(np.mean(bits[16:80]))
+
+
+def test_decisions_count_from_the_first_strobe_after_the_start(tmp_path):
+    bits, _ = loop_record(tmp_path / "offset.txt", -0.03, 40)
+    early, _ = decisions(tmp_path, "offset.txt", VDD, T0 - 1e-9, 20)
+    late, _ = decisions(tmp_path, "offset.txt", VDD, T0 + 4.5 * PERIOD, 20)
+    np.testing.assert_array_equal(early, bits[:20])
+    np.testing.assert_array_equal(late, bits[5:25])
+
+
+def test_decisions_refuse_a_short_record(tmp_path):
+    loop_record(tmp_path / "offset.txt", 0.0, 30)
+    with pytest.raises(ValueError):
+        decisions(tmp_path, "offset.txt", VDD, T0 + 15.5 * PERIOD, 64)
+
+
+def test_decisions_refuse_a_missing_record(tmp_path):
+    with pytest.raises(ValueError):
+        decisions(tmp_path, "modulator.txt", VDD, T0, 16)
+
+
+# ----------------------------------------------------------------------------
+# Integrator step
+# ----------------------------------------------------------------------------
+
+def held_steps(path, tau_fall, tau_rise):
+    """Two held phases: -0.3 V with tau_fall, then +0.3 V with tau_rise."""
+    t = np.arange(0.0, 120e-9, 0.02e-9)
+    p2 = np.where(((t > 10e-9) & (t < 55e-9)) | (t > 70e-9), VDD, 0.0)
+    v = np.full(t.size, 0.75)
+    fall = (t > 10e-9) & (t < 70e-9)
+    v[fall] = 0.45 + 0.3 * np.exp(-(t[fall] - 10e-9) / tau_fall)
+    rise = t >= 70e-9
+    v[rise] = 0.75 - 0.3 * np.exp(-(t[rise] - 70e-9) / tau_rise)
+    write_record(path, t, v, p2)
+
+
+def figures(capsys):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1])
+            for line in capsys.readouterr().out.splitlines()}
+
+
+@pytest.mark.parametrize("tau_fall, tau_rise", [(1.0e-9, 1.6e-9), (1.6e-9, 1.0e-9)])
+def test_integrator_step_reports_the_worse_step(tmp_path, capsys, tau_fall, tau_rise):
+    held_steps(tmp_path / "integrator_step.txt", tau_fall, tau_rise)
+    integrator_step(tmp_path, VDD)
+    got = figures(capsys)
+    assert got["settle_ns"] == pytest.approx(1.6 * np.log(100), abs=0.05)
+    assert got["settle_fall_ns"] == pytest.approx(tau_fall * 1e9 * np.log(100), abs=0.05)
+    assert got["settle_rise_ns"] == pytest.approx(tau_rise * 1e9 * np.log(100), abs=0.05)
+    assert got["step_fall_mv"] == pytest.approx(-300, abs=3)
+    assert got["step_rise_mv"] == pytest.approx(300, abs=3)
+
+
+def test_integrator_step_refuses_a_single_phase(tmp_path):
+    t = np.arange(0.0, 60e-9, 0.02e-9)
+    write_record(tmp_path / "integrator_step.txt", t, np.full(t.size, 0.6),
+                 np.where(t > 10e-9, VDD, 0.0))
+    with pytest.raises(ValueError):
+        integrator_step(tmp_path, VDD)
