@@ -1,0 +1,80 @@
+* ============================================================================
+* ota.spice   Two-stage Miller OTA with zero-tracking bias
+* ============================================================================
+
+.subckt ota vdd vss ibias inp inn out vcmi
+
+* ----------------------------------------------------------------------------
+* NMOS bias mirror
+* ----------------------------------------------------------------------------
+* Every mirror is built from the 4u/1.8u unit finger of Mb. Unequal finger
+* widths in this kit shift the ratio by up to 60%, so ratios are set by the
+* finger count alone.
+XMb   ibias ibias vss  vss sg13_lv_nmos w=4u    l=1.8u  ng=1   $ 10 uA diode, long for output resistance of M7
+XM5   tail  ibias vss  vss sg13_lv_nmos w=52u   l=1.8u  ng=13  $ I5 = 130 uA nominal, Vdsat about 0.13 V
+XM7   out   g7    vss  vss sg13_lv_nmos w=148u  l=1.8u  ng=37  $ I6 = 370 uA, sets Vdsat6 just under 0.2 V at ss 105 C
+XM9   a     ibias vss  vss sg13_lv_nmos w=16u   l=1.8u  ng=4   $ 40 uA into node A, shared by M11 and M10
+
+* The output swing kicks about 13 fC into the gate of M7 through its Cgd.
+* M7 therefore has a diode of its own, fed from the replica M11, so that
+* charge stays off the ibias line, which also sets vcmi. On the shared line
+* vcmi drifted by millivolts for tens of nanoseconds after each step.
+XMP7  g7    a     vdd  vdd sg13_lv_pmos w=6.9u  l=0.17u ng=1   $ one M11 finger, about 30 uA
+XMB7  g7    g7    vss  vss sg13_lv_nmos w=12u   l=1.8u  ng=3   $ three unit fingers, 1/12 of M7
+
+* ----------------------------------------------------------------------------
+* First stage
+* ----------------------------------------------------------------------------
+* The cascodes M1C and M2C lift the first-stage gain. The NMOS output
+* resistance of this kit (VA about 1 to 2.5 V) held a plain pair to 52 dB.
+XM1   d1    inp   tail vss sg13_lv_nmos w=44u   l=0.5u  ng=8   $ 22 um2, Vt sigma about 0.8 mV a device
+XM2   d2    inn   tail vss sg13_lv_nmos w=44u   l=0.5u  ng=8   $ gm/Id about 20, moderate inversion
+XM1C  x     vcas  d1   vss sg13_lv_nmos w=16u   l=0.3u  ng=4   $ short, so its source pole stays well above the UGB
+XM2C  y     vcas  d2   vss sg13_lv_nmos w=16u   l=0.3u  ng=4
+XM3   y     y     vdd  vdd sg13_lv_pmos w=8.8u  l=0.22u ng=4   $ mirror pole above 2 GHz, Vsg sets X near 0.47 V at ss -40 C
+XM4   x     y     vdd  vdd sg13_lv_pmos w=8.8u  l=0.22u ng=4
+
+* ----------------------------------------------------------------------------
+* Second stage and compensation
+* ----------------------------------------------------------------------------
+XM6   out   x     vdd  vdd sg13_lv_pmos w=86.4u l=0.17u ng=16  $ gm6 about 5 mS, short for a low C_X
+XM8   z     b     x    vss sg13_lv_nmos w=24.5u l=0.5u  ng=7   $ triode Rz, seven fingers of the M10 unit
+XCc   z     out   cap_cmim w=14.7u l=14.7u                     $ Cc = 0.33 pF, bottom plate on out
+
+* ----------------------------------------------------------------------------
+* Zero-tracking chain
+* ----------------------------------------------------------------------------
+* M11 copies M6 at its current density, so A sits at the level of X. M10
+* stands on A with M8's length and finger, so Vgs8 equals Vgs10.
+XM11  a     a     vdd  vdd sg13_lv_pmos w=6.9u  l=0.17u ng=1   $ 1/12.5 of M6, about 30 uA
+XM12  b     a     vdd  vdd sg13_lv_pmos w=2.66u l=0.17u ng=1   $ about 9 uA into M10
+XM10  b     b     a    vss sg13_lv_nmos w=3.5u  l=0.5u  ng=1   $ Vgs10 - Vtn about 0.06 V at ss -40 C
+
+* ----------------------------------------------------------------------------
+* Input common mode and cascode bias
+* ----------------------------------------------------------------------------
+* vcmi is a replica of the pair's Vgs on I R1 (about 0.2 V for the tail),
+* and vcas adds I R2 for the drain of M1. Both follow the pair over
+* process and temperature. S3 draws C1 (vin - vdac), up to 60 fC, from vcmi
+* at every phase 1, so the branch runs at 100 uA to recover within about
+* 1 ns.
+XM13  vcas  a     vdd  vdd sg13_lv_pmos w=27.6u l=0.17u ng=4   $ four M11 fingers, about 100 uA
+XR2   vcas  vcmi  vss rppd w=4u l=36u b=0                      $ about 2.6 kohm, 0.26 V
+XMC   vcmi  vcmi  vs   vss sg13_lv_nmos w=99u   l=0.5u  ng=18  $ M1 finger at its current density
+XR1   vs    vss   vss rppd w=4u l=24u b=0                      $ about 1.7 kohm, 0.18 V
+XCD1  vcmi  vss   cap_cmim w=18u l=18u                         $ 0.49 pF decoupling for the S3 charge
+XCD2  vcas  vss   cap_cmim w=8u l=8u                           $ 0.1 pF decoupling
+
+* ----------------------------------------------------------------------------
+* Wire and plate loads
+* ----------------------------------------------------------------------------
+CWX   x     vss   6f
+CWY   y     vss   3f
+CWT   tail  vss   3f
+CWD1  d1    vss   2f       $ pair to cascode strap
+CWD2  d2    vss   2f
+CWZ   z     vss   3f
+CWO   out   vss   13f      $ Cc bottom plate (3%) and routing
+CWC   vcmi  vss   15f      $ decoupling bottom plate and routing
+
+.ends ota

@@ -1,0 +1,64 @@
+* ============================================================================
+* sc_branch.spice   Sampling branch, feedback capacitor and DAC switches
+* ============================================================================
+
+.subckt sc_branch vdd vss vin vcmi vrefp vrefn inn out q p1 p1_n p1d p1d_n
++ p2 p2_n p2d p2d_n
+
+* ----------------------------------------------------------------------------
+* Capacitors
+* ----------------------------------------------------------------------------
+* 50 fF unit (5.72 um square). Bottom plates face the driven nodes cl and
+* out, so only the top plates see the summing node.
+XC1A  cr    cl    cap_cmim w=5.72u l=5.72u                     $ C1 = 2 units, 100 fF
+XC1B  cr    cl    cap_cmim w=5.72u l=5.72u
+XCFA  inn   out   cap_cmim w=5.72u l=5.72u                     $ Cf = 4 units, 200 fF, gain of one half
+XCFB  inn   out   cap_cmim w=5.72u l=5.72u
+XCFC  inn   out   cap_cmim w=5.72u l=5.72u
+XCFD  inn   out   cap_cmim w=5.72u l=5.72u
+
+* ----------------------------------------------------------------------------
+* Input switch S1 (phase 1 delayed)
+* ----------------------------------------------------------------------------
+XS1N  vin   p1d   cl   vss sg13_lv_nmos w=4u   l=0.5u  ng=1    $ long for low Vt at ss -40 C, under 5 kohm at 0.24 to 0.84 V
+XS1P  vin   p1d_n cl   vdd sg13_lv_pmos w=4u   l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* DAC switches S2P and S2N (phase 2 delayed, selected by q)
+* ----------------------------------------------------------------------------
+XS2P  vrefp g2p   cl   vdd sg13_lv_pmos w=6u   l=0.13u ng=2    $ vrefp is 0.84 V or more, so PMOS alone
+XS2N  vrefn g2n   cl   vss sg13_lv_nmos w=4u   l=0.13u ng=2    $ vrefn is 0.36 V or less, so NMOS alone
+
+* g2p = not (p2d and q)
+XG1N  g2p   p2d   g1   vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XG2N  g1    q     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XG1P  g2p   p2d   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XG2P  g2p   q     vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+
+* g2n = not (p2d_n or q)
+XG3P  g3    p2d_n vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XG4P  g2n   q     g3   vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XG3N  g2n   p2d_n vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XG4N  g2n   q     vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* Right-plate switches S3 (phase 1) and S4 (phase 2)
+* ----------------------------------------------------------------------------
+* S3 and S4 are equal in size and edges, so the charge that S3 releases
+* into the right plate is taken back by S4.
+XS3N  cr    p1    vcmi vss sg13_lv_nmos w=10u  l=0.5u  ng=2    $ under 2 kohm at vcmi, ss 1.08 V -40 C
+XS3P  cr    p1_n  vcmi vdd sg13_lv_pmos w=10u  l=0.13u ng=2
+XS4N  cr    p2    inn  vss sg13_lv_nmos w=10u  l=0.5u  ng=2
+XS4P  cr    p2_n  inn  vdd sg13_lv_pmos w=10u  l=0.13u ng=2
+
+* ----------------------------------------------------------------------------
+* Wire and plate loads
+* ----------------------------------------------------------------------------
+CWL   cl    vss   6f       $ C1 bottom plate (3%) and routing
+CWR   cr    vss   4f
+CWI   inn   vss   5f       $ summing node to the OTA
+CWO   out   vss   6f       $ Cf bottom plate (3%)
+CWG1  g2p   vss   2f
+CWG2  g2n   vss   2f
+
+.ends sc_branch
