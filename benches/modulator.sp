@@ -1,0 +1,42 @@
+modulator: ones density of the whole modulator at +FS/4 from a supply ramp
+* ============================================================================
+* modulator.sp   Whole modulator on transistors, DC input of +75 mV
+* ============================================================================
+* The first 16 cycles after the ramp are not counted. The post script counts
+* the next 512 decisions, so the record holds 529 phase-1 rises.
+
+.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
+.include cells/integrator.spice
+.include cells/sdm.spice
+
+.param period = 15.625n
+.param t0     = 150n
+.param cycles = 529
+.param tend   = {t0 + cycles*period + 1n}
+
+.include benches/supplies.inc
+
+* ----------------------------------------------------------------------------
+* Clock and input
+* ----------------------------------------------------------------------------
+Vclk   clk_s  0      pulse(0 {vdd} {t0} 100p 100p {period/2 - 100p} {period})
+Rclk   clk_s  clk    50
+Vin    vin_s  0      pwl(0 0 100n {vdd/2 + 0.075})
+Rin    vin_s  vin    100
+
+* ----------------------------------------------------------------------------
+* Modulator
+* ----------------------------------------------------------------------------
+XDUT   vdd 0 clk ibias vin vcm vrefp vrefn dout sdm
+CDO    dout   0      20f
+
+.save v(xdut.vint) v(xdut.p1) v(dout)
+.tran 100p {tend} 0 200p uic
+
+.control
+set num_threads=1
+run
+wrdata modulator.txt v(xdut.vint) v(xdut.p1) v(dout)
+rusage time
+.endc
+.end

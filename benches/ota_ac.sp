@@ -1,0 +1,99 @@
+ota_ac: open-loop gain and phase of the OTA into 0.4 pF, with its headroom
+* ============================================================================
+* ota_ac.sp   OTA open-loop response, operating point and headroom margins
+* ============================================================================
+* A servo outside the OTA holds the output at a target level (vdd/2 unless
+* stated). For the supply ramp it closes the loop directly. For the AC sweeps
+* its inductor opens the loop and the 1 F capacitor couples the drive.
+
+.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
+
+* supplies and bias
+Vsup  vsup  0     dc {vdd} pwl(0 0 100n {vdd})
+Rsup  vsup  vdd   1
+Ibias vdd   ibias 10u
+Rsh   vdd   ibias 10meg
+
+* device under test
+XDUT  vdd   0     ibias vcmi inn out vcmi ota
+CL    out   0     0.4p
+
+* output servo and AC drive
+Vtgt  tgt   0     dc {vdd/2}
+Esrv  fb    0     vol='v(vcmi) + v(out) - v(tgt)'
+Lsrv  fb    inn   1n
+Cac   inn   ac    1p
+Vac   ac    0     dc 0 ac 1
+
+.control
+set num_threads=1
+
+* supply ramp with the servo closed
+tran 1n 400n uic
+let last = length(v(out)) - 1
+let x_ramp = v(xdut.x)[last]
+let out_ramp = v(out)[last]
+set x_ramp = "$&x_ramp"
+set out_ramp = "$&out_ramp"
+
+* operating point must be the state the ramp reached
+alter lsrv = 1e6
+alter cac = 1
+op
+let startup_mv = 1000*(abs(v(xdut.x) - $x_ramp) + abs(v(out) - $out_ramp))
+if startup_mv > 10
+  echo "the operating point is not the ramped state, no figures"
+  quit
+end
+echo "startup_mv = $&startup_mv"
+
+* headroom margins at mid-rail output
+let vds5_margin_mv  = 1000*(v(xdut.tail) - 0.15)
+let vds1_margin_mv  = 1000*(@n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss] - 0.05)
+let vds1c_margin_mv = 1000*(@n.xdut.xm1c.nsg13_lv_nmos[vds] - @n.xdut.xm1c.nsg13_lv_nmos[vdss])
+let m12_margin_mv   = 1000*(v(vdd) - v(xdut.x) - v(xdut.b) + v(xdut.a) - 0.12)
+let m9_margin_mv    = 1000*(@n.xdut.xm9.nsg13_lv_nmos[vds] - @n.xdut.xm9.nsg13_lv_nmos[vdss])
+let vov8_mv         = 1000*(@n.xdut.xm8.nsg13_lv_nmos[vgs] - @n.xdut.xm8.nsg13_lv_nmos[vth])
+let vdsat6_mv       = 1000*@n.xdut.xm6.nsg13_lv_pmos[vdss]
+let vcmi_v          = v(vcmi)
+let idd_ua          = -1e6*i(vsup)
+echo "vds5_margin_mv = $&vds5_margin_mv"
+echo "vds1_margin_mv = $&vds1_margin_mv"
+echo "vds1c_margin_mv = $&vds1c_margin_mv"
+echo "m12_margin_mv = $&m12_margin_mv"
+echo "m9_margin_mv = $&m9_margin_mv"
+echo "vov8_mv = $&vov8_mv"
+echo "vdsat6_mv = $&vdsat6_mv"
+echo "vcmi_v = $&vcmi_v"
+echo "idd_ua = $&idd_ua"
+let low = v(vdd)/2 - 0.3
+let high = v(vdd)/2 + 0.3
+set low = $&low
+set high = $&high
+
+* open-loop response at mid-rail
+ac dec 50 10 10g
+let h = v(out)/(v(vcmi) - v(inn))
+let mag = db(h)
+let phase = 180/pi*cph(h)
+meas ac dc_gain_db find mag at=100
+meas ac ugb when mag=0 fall=1
+meas ac phase_ugb find phase when mag=0 fall=1
+let ugb_mhz = ugb/1e6
+let phase_margin_deg = 180 + phase_ugb
+echo "ugb_mhz = $&ugb_mhz"
+echo "phase_margin_deg = $&phase_margin_deg"
+
+* DC gain at the ends of the full-scale swing, vcm - 0.3 V and vcm + 0.3 V
+alter vtgt dc = $low
+ac lin 3 100 300
+let g = db(v(out)/(v(vcmi) - v(inn)))
+meas ac gain_low_db find g at=100
+alter vtgt dc = $high
+ac lin 3 100 300
+let g = db(v(out)/(v(vcmi) - v(inn)))
+meas ac gain_high_db find g at=100
+
+rusage time
+.endc
+.end
