@@ -1,0 +1,174 @@
+=============================
+flaxsig design review record
+=============================
+
+1. Scope
+========
+
+The plan of the modulator was reviewed before design work against the
+specification. The findings R1 to R10 below are those of that review, with
+the fix that the plan took and the bench or test that now covers each one.
+Findings R11 to R14 were met while the first transistor cut was
+simulated, and R11 to R13 change the amplifier and its bias. Those three
+changes were then reviewed on their own against the requirements and the
+plan, without the netlist, by working cases by hand and with single-device
+probes of the kit's models. R15 to R17 are the findings of that review, each
+compared here with the figures of the schematic.
+
+2. Findings
+===========
+
+The table gives each failing case, its severity, the fix and what covers it.
+"ota_ac", "integrator_step", "switch_ron", "offset", "modulator" and
+"spectrum" are benches of signoff/sdm.toml. Every bench runs at the three
+corners of the specification, and the short ones also at -40, 27 and 105 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A PMOS series device hung below X from two stacked PMOS diodes needs
+       about 1.3 V at ss, 1.08 V, -40 C, so Rz opens and the phase margin
+       collapses.
+     - blocks rows
+     - M8 is an NMOS in triode with its source at X. Its gate is the drain of
+       the NMOS diode M10, which stands on the PMOS replica node A and is fed
+       by M12. M8 and M10 are built from one 3.5/0.5 um finger.
+     - ota_ac: m12_headroom, m9_headroom and m8_overdrive rows at nine points,
+       phase margin at nine points. The sf and fs crossings are not run yet.
+   * - R2
+     - An NMOS pair at vcm = 0.54 V leaves the tail under 0.1 V at ss, 1.08 V,
+       -40 C.
+     - blocks rows
+     - The input common mode vcmi is made on chip from a replica of the pair
+       and sits near 0.57 V there. S3 restores the right plate of C1 to it.
+     - ota_ac: tail_headroom and pair_headroom rows; integrator_step at
+       ss, -40 C.
+   * - R3
+     - S3 and S4 at mid-rail sit in a dead band at ss, 1.08 V, -40 C, and
+       long NMOS switches inject 10 to 20 fC.
+     - blocks rows
+     - S3 and S4 are equal transmission gates (NMOS 10/0.5 um, PMOS
+       10/0.13 um) with equal edges from the clock generator. They measure
+       1.3 kohm at vcmi, ss, -40 C. No bootstrapping was needed.
+     - switch_ron: s3_ron and s4_ron at vcmi and S3 at vcm - 0.3 V, vcm and
+       vcm + 0.3 V; offset_nominal at every corner; function_corners.
+   * - R4
+     - An amplifier sized at typical sits on every limit at ss, 105 C and
+       ff, -40 C.
+     - blocks rows
+     - Sized at ss, 1.08 V, 105 C for bandwidth and at ff, 1.32 V, -40 C for
+       phase margin, with wire and plate loads.
+     - ota_ac at all nine points on the schematic. The extracted core is not
+       drawn yet.
+   * - R5
+     - The settling budget closed only at typical.
+     - blocks a row
+     - Cc is 0.33 pF and I5 is 130 uA, so the largest step settles in the
+       7 ns window at ss, 1.08 V, 105 C.
+     - integrator_step at all nine points.
+   * - R6
+     - A band drawn round the value at the end of a normal phase 2 passes a
+       failing integrator.
+     - wrong figure
+     - The bench holds phase 2 for 42 ns, takes the final value at its end
+       and reports the last exit from +-1% of the step, the worse polarity.
+     - tests/test_settling.py: tau = 1.6 ns reads 7.37 ns, a record cut at
+       7.4 ns is refused, a doublet's slow tail is read, unequal records in
+       both orders give the worse.
+   * - R7
+     - A 2064-cycle transistor spectrum exceeds the CPU time of one run.
+     - blocks rows
+     - The netlist was timed over 64 cycles at each corner (74 to 87 s of
+       CPU). The spectrum record is 1024 counted cycles and the offset
+       record 64.
+     - The spectrum run takes 575 s of CPU at tt. CI prints the CPU time
+       of every bench run, and the design notes keep a table of them.
+   * - R8
+     - Model agreement depends on the start state of the two runs.
+     - erodes margin
+     - The figure is taken from the equivalent density, which adds the change
+       of vint over the record to the count of ones, so the start state drops
+       out.
+     - tests/test_bitstream.py: two start states agree within 0.02% FS, and
+       3 mV reads 1.0% FS. The model itself is not built yet.
+   * - R9
+     - M6 leaves saturation inside the full-scale swing.
+     - erodes margin
+     - Vdsat6 is held at or under 0.2 V at ss, 105 C.
+     - ota_ac: m6_vdsat row and DC gain at vcm - 0.3 V and vcm + 0.3 V at
+       nine points. The model's gain against output level is not built yet.
+   * - R10
+     - A minimum-length StrongARM pair barely conducts at vcm at ss, -40 C.
+     - erodes margin
+     - Input pair of 1.5/0.5 um with kickback dummies.
+     - comparator: decision time with 1 mV at vcm, 1.5 ns at ss, 1.08 V,
+       -40 C, and every strobe correct at nine points.
+   * - R11
+     - With the NMOS output resistance of this kit (Early voltage of about 1
+       to 2.5 V at these lengths) the plain two-stage amplifier reached at
+       most 52 dB.
+     - blocks a row
+     - The pair has NMOS cascodes (16/0.3 um) biased from the vcmi branch.
+     - ota_ac: ota_dc_gain and cascode_headroom rows at nine points.
+   * - R12
+     - S3 draws C1 (vin - vdac), up to 60 fC, from vcmi at every phase 1.
+       With a 14 uA replica branch vcmi jumped by about 120 mV and recovered
+       with a 10 ns time constant, so the transferred charge depended on the
+       signal.
+     - blocks a row
+     - The vcmi branch runs at 100 uA (1.7 kohm and 2.6 kohm of rppd), so
+       vcmi recovers within about 1 ns.
+     - integrator_step at nine points; modulator density at three corners.
+   * - R13
+     - The output swing kicks about 13 fC into the gate of M7, on the same
+       line that sets the vcmi current. vcmi then drifted by millivolts for
+       tens of nanoseconds and the held step never settled.
+     - blocks a row
+     - M7 has a diode of its own (MB7), fed by MP7 from the replica node A.
+     - integrator_step at nine points.
+   * - R14
+     - The ota_ac servo took its reference from vcmi while the AC drive was
+       referred to vcmi too, which closed a positive loop during the ramp.
+     - wrong figure
+     - The AC drive is referred to ground, and the bench prints no figure
+       unless the operating point equals the ramped state within 10 mV.
+     - ota_ac: ota_startup row at nine points.
+   * - R15
+     - At 1.08 V the cascode stack has no room for both devices. X falls
+       with the supply while the string sets vcas a fixed drop above vcmi,
+       so the spare voltage goes to the pair and the cascode runs near
+       triode.
+     - erodes margin
+     - Not fixed yet. The fix in view takes vcas from a replica of X (node
+       A) so that the cascode keeps its Vds as X moves. On the schematic
+       the cascode keeps 28.8 mV at ss, 1.08 V, -40 C, but pair_headroom
+       misses at ss, 27 C (-3.6 mV) and 105 C (-22.0 mV) and
+       cascode_headroom at ss, 105 C (-5.5 mV). The gain row is still met
+       there (56.4 dB).
+     - ota_ac: pair_headroom, cascode_headroom and ota_dc_gain at nine
+       points. The misses are listed in signoff/pending.
+   * - R16
+     - The phase-margin budget of the plan had no entry for the cascode
+       node, a pole near 4 GHz that costs about 8 degrees at the
+       unity-gain frequency at ff, 1.32 V, -40 C.
+     - erodes margin
+     - None needed on the schematic. The pole is in the netlist, with 2 fF
+       of wire on each cascode source, and the phase margin there is
+       60.5 degrees at ff, 1.32 V, -40 C.
+     - ota_phase_margin at nine points on the schematic. The extracted
+       core is not drawn yet.
+   * - R17
+     - The replica that sets vcmi runs its diode at Vds = Vgs while the pair
+       sits at 0.2 to 0.27 V, so the tail could sit 13 to 28 mV under the
+       0.15 V that the plan asks for.
+     - erodes margin
+     - None needed. On the schematic the tail keeps at least 7.6 mV over
+       0.15 V at every point, the least at ss, 1.08 V, -40 C.
+     - ota_ac: tail_headroom at nine points.
