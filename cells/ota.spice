@@ -28,11 +28,11 @@ XMB7  g7    g7    vss  vss sg13_lv_nmos w=12u   l=1.8u  ng=3   $ three unit fing
 * The cascodes M1C and M2C lift the first-stage gain. The NMOS output
 * resistance of this kit (VA about 1 to 2.5 V) held a plain pair to 52 dB.
 XM1   d1    inp   tail vss sg13_lv_nmos w=44u   l=0.5u  ng=8   $ 22 um2, Vt sigma about 0.8 mV a device
-XM2   d2    inn   tail vss sg13_lv_nmos w=44u   l=0.5u  ng=8   $ gm/Id about 20, moderate inversion
+XM2   d2    inn   tail vss sg13_lv_nmos w=44u   l=0.5u  ng=8   $ matched to M1; gm/Id about 20, moderate inversion
 XM1C  x     vcas  d1   vss sg13_lv_nmos w=16u   l=0.3u  ng=4   $ short, so its source pole stays well above the UGB
-XM2C  y     vcas  d2   vss sg13_lv_nmos w=16u   l=0.3u  ng=4
+XM2C  y     vcas  d2   vss sg13_lv_nmos w=16u   l=0.3u  ng=4   $ matched to M1C
 XM3   y     y     vdd  vdd sg13_lv_pmos w=8.8u  l=0.22u ng=4   $ mirror pole above 2 GHz, Vsg sets X near 0.47 V at ss -40 C
-XM4   x     y     vdd  vdd sg13_lv_pmos w=8.8u  l=0.22u ng=4
+XM4   x     y     vdd  vdd sg13_lv_pmos w=8.8u  l=0.22u ng=4   $ matched to M3
 
 * ----------------------------------------------------------------------------
 * Second stage and compensation
@@ -68,12 +68,12 @@ XCD2  vcas  vss   cap_cmim w=8u l=8u                           $ 0.1 pF decoupli
 * ----------------------------------------------------------------------------
 * Wire and plate loads
 * ----------------------------------------------------------------------------
-CWX   x     vss   6f
-CWY   y     vss   3f
-CWT   tail  vss   3f
+CWX   x     vss   6f       $ M8 source, M6 gate and M4 drain straps
+CWY   y     vss   3f       $ mirror gate strap
+CWT   tail  vss   3f       $ common source strap of the pair
 CWD1  d1    vss   2f       $ pair to cascode strap
 CWD2  d2    vss   2f
-CWZ   z     vss   3f
+CWZ   z     vss   3f       $ M8 drain to the Cc top plate
 CWO   out   vss   13f      $ Cc bottom plate (3%) and routing
 CWC   vcmi  vss   15f      $ decoupling bottom plate and routing
 

@@ -21,7 +21,7 @@ XCFD  inn   out   cap_cmim w=5.72u l=5.72u
 * Input switch S1 (phase 1 delayed)
 * ----------------------------------------------------------------------------
 XS1N  vin   p1d   cl   vss sg13_lv_nmos w=4u   l=0.5u  ng=1    $ long for low Vt at ss -40 C, under 5 kohm at 0.24 to 0.84 V
-XS1P  vin   p1d_n cl   vdd sg13_lv_pmos w=4u   l=0.13u ng=1
+XS1P  vin   p1d_n cl   vdd sg13_lv_pmos w=4u   l=0.13u ng=1    $ carries the upper part of the input range
 
 * ----------------------------------------------------------------------------
 * DAC switches S2P and S2N (phase 2 delayed, selected by q)
@@ -30,13 +30,13 @@ XS2P  vrefp g2p   cl   vdd sg13_lv_pmos w=6u   l=0.13u ng=2    $ vrefp is 0.84 V
 XS2N  vrefn g2n   cl   vss sg13_lv_nmos w=4u   l=0.13u ng=2    $ vrefn is 0.36 V or less, so NMOS alone
 
 * g2p = not (p2d and q)
-XG1N  g2p   p2d   g1   vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XG1N  g2p   p2d   g1   vss sg13_lv_nmos w=1u   l=0.13u ng=1    $ small gate, drives one switch gate
 XG2N  g1    q     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
 XG1P  g2p   p2d   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 XG2P  g2p   q     vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * g2n = not (p2d_n or q)
-XG3P  g3    p2d_n vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XG3P  g3    p2d_n vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1    $ stacked PMOS twice as wide for even edges
 XG4P  g2n   q     g3   vdd sg13_lv_pmos w=2u   l=0.13u ng=1
 XG3N  g2n   p2d_n vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XG4N  g2n   q     vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -55,10 +55,10 @@ XS4P  cr    p2_n  inn  vdd sg13_lv_pmos w=10u  l=0.13u ng=2
 * Wire and plate loads
 * ----------------------------------------------------------------------------
 CWL   cl    vss   6f       $ C1 bottom plate (3%) and routing
-CWR   cr    vss   4f
+CWR   cr    vss   4f       $ C1 top plate to S3 and S4
 CWI   inn   vss   5f       $ summing node to the OTA
 CWO   out   vss   6f       $ Cf bottom plate (3%)
-CWG1  g2p   vss   2f
-CWG2  g2n   vss   2f
+CWG1  g2p   vss   2f       $ gate strap of S2P
+CWG2  g2n   vss   2f       $ gate strap of S2N
 
 .ends sc_branch

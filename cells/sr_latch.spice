@@ -7,7 +7,7 @@
 * q = nand(s_n, q_n)
 xqp1   q    s_n  vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1   $ q drives 30 fF of DAC gates and pin
 xqp2   q    q_n  vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xqn1   q    q_n  xq   vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xqn1   q    q_n  xq   vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ stacked pair as wide as the PMOS, for a fast fall
 xqn2   xq   s_n  vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
 
 * q_n = nand(r_n, q)
