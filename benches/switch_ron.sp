@@ -40,8 +40,11 @@ Vmid1  mid1   mid    1m
 Vmid2  mid2   mid    1m
 Vhi1   hi1    hi     1m
 Vhi2   hi2    hi     1m
-XLO    vdd 0 lo1  lo2  lo  lo  lo  lo  on on 0 on 0 on 0 on 0 sc_branch
-XMID   vdd 0 mid1 mid2 mid mid mid mid on on 0 on 0 on 0 on 0 sc_branch
+* The S1 path closes through the DAC switch that q selects. S2P alone is
+* off at vcm - 0.3 V, and the pA that then flows is swamped by leakage, so
+* q picks S2N for the low and middle levels and S2P for the high one.
+XLO    vdd 0 lo1  lo2  lo  lo  lo  lo  0  on 0 on 0 on 0 on 0 sc_branch
+XMID   vdd 0 mid1 mid2 mid mid mid mid 0  on 0 on 0 on 0 on 0 sc_branch
 XHI    vdd 0 hi1  hi2  hi  hi  hi  hi  on on 0 on 0 on 0 on 0 sc_branch
 
 .tran 1n 300n uic

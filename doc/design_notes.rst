@@ -165,6 +165,20 @@ these stops was not found. It costs 1 pA at 1 V. All three samples then ran to
 the end in copies of their decks, the first two also without the
 decoupling.
 
+2.7 S1 resistance at the low input level
+----------------------------------------
+
+The switch bench printed an S1 on-resistance of -0.44 kohm at vcm - 0.3 V
+at ss, 1.08 V, 27 C, and -0.58 kohm at 105 C, while the row took the worst
+of the three levels and so showed the middle one. Cause: the S1 path of the
+bench closes through the DAC switch that q selects, and q was high at every
+level, so S2P alone carried it. At 0.3 V its Vsg is below threshold, and the
+picoamperes that flowed were swamped by leakage into the plate. Fix: q low
+for the low and middle levels (S2N), high for the high one (S2P). The low
+level now reads 0.56, 0.73 and 0.99 kohm at ss, 1.08 V, -40, 27 and 105 C,
+and the row (worst level) 2.70 kohm at ss, -40 C (switch bench, signoff sim
+at the three corners, schematic).
+
 3. Run time
 ===========
 
