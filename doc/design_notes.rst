@@ -189,9 +189,12 @@ cap on the time step. It took 74 s of CPU at tt, 1.20 V, 27 C, 87 s at ss,
 cap of 200 ps on the time step then saved about 19%. The spectrum record
 was set to 1024 counted cycles and the offset record to 64.
 
-The table gives the CPU time of each bench in one whole run of
-`signoff run signoff/sdm.toml` on the schematic, from the rusage line of
-each ngspice log. CI prints the same figures after every run.
+The table gives the CPU time of each bench in two whole runs of
+`signoff run signoff/sdm.toml` on the schematic, both on clean clones with
+eight runs at a time on eight cores, from the rusage line of each ngspice
+log. The same deck took up to a quarter more CPU in the second run, so the
+figures are a range and not a constant of the deck. CI prints them after
+every run.
 
 .. list-table::
    :header-rows: 1
@@ -208,21 +211,22 @@ each ngspice log. CI prints the same figures after every run.
      - under 1 s
    * - comparator
      - 9
-     - 3 to 4 s
+     - 3 to 5 s
    * - clock_gen
      - 9
-     - 12 to 15 s
+     - 12 to 17 s
    * - integrator_step
      - 9
      - 14 to 17 s
    * - offset
      - 51 (nominal and 16 samples at each corner)
-     - up to 68 s
+     - 53 to 68 s
    * - modulator
      - 3 (528 cycles)
-     - 277 to 309 s
+     - 277 to 392 s
    * - spectrum
      - 1 (1041 cycles, tt)
-     - 575 s
+     - 575 s and 726 s
 
-The spectrum run stays under the 20 CPU minutes set for it.
+The spectrum run stays under the 20 CPU minutes (1200 s) set for it in
+both.
