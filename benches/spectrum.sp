@@ -23,7 +23,10 @@ spectrum: SNDR of the whole modulator for a -6 dBFS tone, and its power
 * ----------------------------------------------------------------------------
 Vclk   clk_s  0      pulse(0 {vdd} {t0} 100p 100p {period/2 - 100p} {period})
 Rclk   clk_s  clk    50
-Vin    vin_s  0      dc 0 sin({vdd/2} 0.15 312.5k {t0})
+* The input's common mode ramps with the supply; the tone starts at the
+* first clock edge.
+Vin    vin_r  0      pwl(0 0 100n {vdd/2})
+Vtone  vin_s  vin_r  dc 0 sin(0 0.15 312.5k {t0})
 Rin    vin_s  vin    100
 
 * ----------------------------------------------------------------------------

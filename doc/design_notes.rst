@@ -179,6 +179,21 @@ level now reads 0.56, 0.73 and 0.99 kohm at ss, 1.08 V, -40, 27 and 105 C,
 and the row (worst level) 2.70 kohm at ss, -40 C (switch bench, signoff sim
 at the three corners, schematic).
 
+2.8 Input of the spectrum bench ahead of the supply
+---------------------------------------------------
+
+The spectrum deck held vin at vdd/2 from t = 0 through the sine source's
+offset, while the supply still ramped from zero, so for the first tens of
+nanoseconds the input stood above the supply and forward-biased the well of
+S1's PMOS. Every other deck ramps its input with the supply. Fix: a ramped
+common mode with the tone in series, starting at the first clock edge.
+Nothing before the counted cycles changes the circuit, but the SNDR at
+tt, 1.20 V, 27 C moved from 48.66 dB to 46.07 dB (signoff sim of the
+spectrum bench, schematic), and power stayed at 1.056 mW. The first-order
+loop keeps the start state in its idle pattern, so a 1024-cycle SNDR moves
+by a few dB with the start; the row is met by 4 dB, not the 6.7 dB read
+before.
+
 3. Run time
 ===========
 
