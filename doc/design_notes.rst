@@ -204,10 +204,10 @@ cap on the time step. It took 74 s of CPU at tt, 1.20 V, 27 C, 87 s at ss,
 cap of 200 ps on the time step then saved about 19%. The spectrum record
 was set to 1024 counted cycles and the offset record to 64.
 
-The table gives the CPU time of each bench in two whole runs of
+The table gives the CPU time of each bench in three whole runs of
 `signoff run signoff/sdm.toml` on the schematic, both on clean clones with
 eight runs at a time on eight cores, from the rusage line of each ngspice
-log. The same deck took up to a quarter more CPU in the second run, so the
+log. The same deck took up to two fifths more CPU in a later run, so the
 figures are a range and not a constant of the deck. CI prints them after
 every run.
 
@@ -229,19 +229,19 @@ every run.
      - 3 to 5 s
    * - clock_gen
      - 9
-     - 12 to 17 s
+     - 12 to 19 s
    * - integrator_step
      - 9
-     - 14 to 17 s
+     - 14 to 18 s
    * - offset
      - 51 (nominal and 16 samples at each corner)
-     - 53 to 68 s
+     - 53 to 76 s
    * - modulator
      - 3 (528 cycles)
-     - 277 to 392 s
+     - 277 to 446 s
    * - spectrum
      - 1 (1041 cycles, tt)
-     - 575 s and 726 s
+     - 575 to 787 s
 
 The spectrum run stays under the 20 CPU minutes (1200 s) set for it in
-both.
+all three.

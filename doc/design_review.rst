@@ -88,7 +88,7 @@ corners of the specification, and the short ones also at -40, 27 and 105 C.
      - The netlist was timed over 64 cycles at each corner (74 to 87 s of
        CPU). The spectrum record is 1024 counted cycles and the offset
        record 64.
-     - The spectrum run took 575 s and 726 s of CPU at tt in two whole
+     - The spectrum run took 575 to 787 s of CPU at tt in three whole
        runs, under the 1200 s set for it. CI prints the CPU time
        of every bench run, and the design notes keep a table of them.
    * - R8

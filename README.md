@@ -58,7 +58,7 @@ from the model.
 | Integrator settling to 1% | 7 ns max | 6.87 ns | ss, 1.08 V, 105 C | integrator_step, nine points |
 | Input offset sigma, 16 samples | 5 mV max | 2.49 mV | ff, 1.32 V, 105 C | offset, three corners |
 | Power at typical | 1.5 mW max | 1.06 mW | tt, 1.20 V, 27 C | spectrum |
-| SNDR, -6 dBFS, 500 kHz band, transistors | 42 dB min | 48.7 dB | tt, 1.20 V, 27 C | spectrum, 1024 counted cycles |
+| SNDR, -6 dBFS, 500 kHz band, transistors | 42 dB min | 46.1 dB | tt, 1.20 V, 27 C | spectrum, 1024 counted cycles |
 | Ones density at +FS/4, 512 cycles | 0.600 to 0.650 | 0.613 to 0.629 | ff and ss | modulator, three corners |
 | SNDR, -6 dBFS, from the model | 42 dB min | not built | | |
 | SNR, -3 dBFS, from the model (stretch) | 50 dB min | not built | | |
