@@ -65,16 +65,4 @@ XR1   vs    vss   vss rppd w=4u l=24u b=0                      $ about 1.7 kohm,
 XCD1  vcmi  vss   cap_cmim w=18u l=18u                         $ 0.49 pF decoupling for the S3 charge
 XCD2  vcas  vss   cap_cmim w=8u l=8u                           $ 0.1 pF decoupling
 
-* ----------------------------------------------------------------------------
-* Wire and plate loads
-* ----------------------------------------------------------------------------
-CWX   x     vss   6f       $ M8 source, M6 gate and M4 drain straps
-CWY   y     vss   3f       $ mirror gate strap
-CWT   tail  vss   3f       $ common source strap of the pair
-CWD1  d1    vss   2f       $ pair to cascode strap
-CWD2  d2    vss   2f
-CWZ   z     vss   3f       $ M8 drain to the Cc top plate
-CWO   out   vss   13f      $ Cc bottom plate (3%) and routing
-CWC   vcmi  vss   15f      $ decoupling bottom plate and routing
-
 .ends ota
