@@ -47,23 +47,21 @@ if startup_mv > 10
 end
 echo "startup_mv = $&startup_mv"
 
-* headroom margins at mid-rail output
-let vds5_margin_mv  = 1000*(v(xdut.tail) - 0.15)
-let vds1_margin_mv  = 1000*(@n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss] - 0.05)
-let vds1c_margin_mv = 1000*(@n.xdut.xm1c.nsg13_lv_nmos[vds] - @n.xdut.xm1c.nsg13_lv_nmos[vdss])
-let m12_margin_mv   = 1000*(v(vdd) - v(xdut.x) - v(xdut.b) + v(xdut.a) - 0.12)
-let m9_margin_mv    = 1000*(@n.xdut.xm9.nsg13_lv_nmos[vds] - @n.xdut.xm9.nsg13_lv_nmos[vdss])
-let vov8_mv         = 1000*(@n.xdut.xm8.nsg13_lv_nmos[vgs] - @n.xdut.xm8.nsg13_lv_nmos[vth])
-let vdsat6_mv       = 1000*@n.xdut.xm6.nsg13_lv_pmos[vdss]
-let vcmi_v          = v(vcmi)
-let idd_ua          = -1e6*i(vsup)
+* node voltages at mid-rail output
+* Device probes do not survive extraction, so the stack is read from the
+* labelled nets. Vdsat margins come from the schematic bench ota_op.
+let vds5_margin_mv = 1000*(v(xdut.tail) - 0.15)
+let vds1_mv        = 1000*(v(xdut.d1) - v(xdut.tail))
+let vds1c_mv       = 1000*(v(xdut.x) - v(xdut.d1))
+let vsd12_mv       = 1000*(v(vdd) - v(xdut.b))
+let vgs8_mv        = 1000*(v(xdut.b) - v(xdut.x))
+let vcmi_v         = v(vcmi)
+let idd_ua         = -1e6*i(vsup)
 echo "vds5_margin_mv = $&vds5_margin_mv"
-echo "vds1_margin_mv = $&vds1_margin_mv"
-echo "vds1c_margin_mv = $&vds1c_margin_mv"
-echo "m12_margin_mv = $&m12_margin_mv"
-echo "m9_margin_mv = $&m9_margin_mv"
-echo "vov8_mv = $&vov8_mv"
-echo "vdsat6_mv = $&vdsat6_mv"
+echo "vds1_mv = $&vds1_mv"
+echo "vds1c_mv = $&vds1c_mv"
+echo "vsd12_mv = $&vsd12_mv"
+echo "vgs8_mv = $&vgs8_mv"
 echo "vcmi_v = $&vcmi_v"
 echo "idd_ua = $&idd_ua"
 let low = v(vdd)/2 - 0.3
@@ -83,6 +81,10 @@ let ugb_mhz = ugb/1e6
 let phase_margin_deg = 180 + phase_ugb
 echo "ugb_mhz = $&ugb_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* compensation branch between the dominant and the mirror poles
+ac dec 10 100meg 1g
+wrdata ota_ac_nodes.txt v(xdut.x) v(xdut.z) v(out) v(vcmi) v(inn)
 
 * DC gain at the ends of the full-scale swing, vcm - 0.3 V and vcm + 0.3 V
 alter vtgt dc = $low

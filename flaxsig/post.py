@@ -9,9 +9,10 @@ import sys
 from pathlib import Path
 
 from flaxsig.bitstream import equivalent_input, ones_density
-from flaxsig.records import bits_from_q, crossings, read_wrdata, sample
+from flaxsig.records import bits_from_q, crossings, read_ac_wrdata, read_wrdata, sample
 from flaxsig.settling import settle_time
 from flaxsig.spectrum import sndr
+from flaxsig.zeropole import technique_rz_gm6, zero_pole
 
 PERIOD    = 15.625e-9
 FS        = 1.0 / PERIOD
@@ -36,6 +37,21 @@ def supply():
 
 def show(name, value):
     print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# Amplifier compensation
+# ----------------------------------------------------------------------------
+
+def ota_ac(folder):
+    """Zero and output pole of the OTA from the node voltages of its AC run."""
+    freq, (vx, vz, vout, vinp, vinn) = read_ac_wrdata(folder / "ota_ac_nodes.txt", 5)
+    result = zero_pole(freq, vx, vz, vout, vinp - vinn)
+    show("zero_mhz", 1e-6 * result.zero_hz)
+    show("pole_mhz", 1e-6 * result.pole_hz)
+    show("zero_pole_ratio", result.ratio)
+    show("rz_gm6", result.rz_gm6)
+    show("rz_gm6_technique", technique_rz_gm6(result.c_out_per_cc, result.c_x_per_cc))
 
 
 # ----------------------------------------------------------------------------
@@ -111,14 +127,16 @@ def spectrum(folder, vdd, first, count, tone_bin):
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    usage = ("usage: python3 -m flaxsig.post integrator_step\n"
+    usage = ("usage: python3 -m flaxsig.post ota_ac|integrator_step\n"
              "       python3 -m flaxsig.post modulator|offset FIRST_NS COUNT\n"
              "       python3 -m flaxsig.post spectrum FIRST_NS COUNT TONE_BIN")
     if len(argv) < 2:
         raise SystemExit(usage)
     bench, numbers = argv[1], argv[2:]
     folder, vdd = run_folder(), supply()
-    if bench == "integrator_step" and not numbers:
+    if bench == "ota_ac" and not numbers:
+        ota_ac(folder)
+    elif bench == "integrator_step" and not numbers:
         integrator_step(folder, vdd)
     elif bench in ("modulator", "offset") and len(numbers) == 2:
         first, count = float(numbers[0]) * 1e-9, int(numbers[1])

@@ -124,6 +124,39 @@ def read_wrdata(path, single_scale=False, min_samples=2):
     return Wrdata(time.copy(), values.copy(), tuple(value_names))
 
 
+def read_ac_wrdata(path, count):
+    """Read an ngspice wrdata file of count complex vectors from an AC sweep.
+
+    Each vector takes three columns (frequency, real, imaginary). Returns
+    the frequencies and a (count, n) complex array. Raises ValueError as
+    read_wrdata does, and where the columns are not count triplets or the
+    frequency columns differ.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        row = _parse_row(line)
+        if row is None:
+            raise ValueError(f"{path}:{number}: non-numeric line")
+        if len(row) != 3 * count:
+            raise ValueError(f"{path}:{number}: {len(row)} columns, expected {3 * count}")
+        rows.append(row)
+    if not rows:
+        raise ValueError(f"{path}: file is empty")
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN or infinity in the data")
+    freq = data[:, 0]
+    if any(not np.array_equal(data[:, 3 * k], freq) for k in range(1, count)):
+        raise ValueError(f"{path}: frequency columns differ")
+    values = np.array([data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)])
+    return freq.copy(), values
+
+
 # ----------------------------------------------------------------------------
 # Sampling
 # ----------------------------------------------------------------------------

@@ -150,3 +150,46 @@ def test_crossings_interpolates_a_ramp():
 def test_crossings_refuses_a_garbled_waveform():
     with pytest.raises(ValueError):
         crossings([0.0, 1.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+
+
+# ----------------------------------------------------------------------------
+# AC records
+# ----------------------------------------------------------------------------
+
+def write_ac(path, rows):
+    path.write_text("\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+    return path
+
+
+def test_ac_triplets_round_trip(tmp_path):
+    from flaxsig.records import read_ac_wrdata
+    path = write_ac(tmp_path / "ac.txt", [[1e6, 1.0, -2.0, 1e6, 0.5, 0.25],
+                                          [2e6, 3.0, 4.0, 2e6, -1.0, 0.0]])
+    freq, values = read_ac_wrdata(path, 2)
+    assert freq.tolist() == [1e6, 2e6]
+    assert values[0].tolist() == [1 - 2j, 3 + 4j]
+    assert values[1].tolist() == [0.5 + 0.25j, -1 + 0j]
+
+
+def test_ac_unequal_frequency_columns_are_refused(tmp_path):
+    from flaxsig.records import read_ac_wrdata
+    path = write_ac(tmp_path / "ac.txt", [[1e6, 1.0, 0.0, 1.1e6, 1.0, 0.0]])
+    with pytest.raises(ValueError, match="frequency columns differ"):
+        read_ac_wrdata(path, 2)
+
+
+def test_ac_wrong_vector_count_is_refused(tmp_path):
+    from flaxsig.records import read_ac_wrdata
+    path = write_ac(tmp_path / "ac.txt", [[1e6, 1.0, 0.0, 1e6, 1.0, 0.0]])
+    with pytest.raises(ValueError, match="columns"):
+        read_ac_wrdata(path, 3)
+
+
+def test_ac_missing_and_garbled_are_refused(tmp_path):
+    from flaxsig.records import read_ac_wrdata
+    with pytest.raises(ValueError, match="no such file"):
+        read_ac_wrdata(tmp_path / "none.txt", 1)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1e6 0.5 x\n")
+    with pytest.raises(ValueError, match="non-numeric"):
+        read_ac_wrdata(garbled, 1)
