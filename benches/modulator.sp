@@ -1,6 +1,6 @@
 modulator: ones density of the whole modulator at +FS/4 from a supply ramp
 * ============================================================================
-* modulator.sp   Whole modulator on transistors, DC input of +75 mV
+* modulator.sp   Whole modulator on transistors at a DC input
 * ============================================================================
 * The first 16 cycles after the ramp are not counted. The post script counts
 * the next 512 decisions, so the record holds 529 phase-1 rises.
@@ -12,6 +12,7 @@ modulator: ones density of the whole modulator at +FS/4 from a supply ramp
 .param period = 15.625n
 .param t0     = 150n
 .param cycles = 529
+.param vin_dc = 0.075
 .param tend   = {t0 + cycles*period + 1n}
 
 .include benches/supplies.inc
@@ -21,7 +22,7 @@ modulator: ones density of the whole modulator at +FS/4 from a supply ramp
 * ----------------------------------------------------------------------------
 Vclk   clk_s  0      pulse(0 {vdd} {t0} 100p 100p {period/2 - 100p} {period})
 Rclk   clk_s  clk    50
-Vin    vin_s  0      pwl(0 0 100n {vdd/2 + 0.075})
+Vin    vin_s  0      pwl(0 0 100n {vdd/2 + vin_dc})
 Rin    vin_s  vin    100
 
 * ----------------------------------------------------------------------------

@@ -245,3 +245,167 @@ every run.
 
 The spectrum run stays under the 20 CPU minutes (1200 s) set for it in
 all three.
+
+4. Corners, crossings and the drawn core
+========================================
+
+Figures in this section come from `signoff sim` runs of single benches on
+copies of the cells, with the wire loads of the first cut, unless they name
+the extracted core. The copies and their driving scripts were scratch work
+and are not kept.
+
+4.1 Settling budget at ss, 1.08 V, 105 C
+----------------------------------------
+
+With the poly at bcs and the MIM at wcs the worse step of integrator_step
+takes 7.58 ns on the schematic and 7.48 ns with the extracted core. The
+record of the falling step splits it as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25
+
+   * - Part
+     - Time
+   * - p2d delay and slewing, error still 260 mV at 1 ns
+     - 1.0 ns
+   * - Linear part, time constant about 1.45 ns, 126 mV to 3 mV
+     - 5.4 ns
+   * - vcmi still recovering from the S3 charge (7.6 mV at the start of
+       phase 2), which the step follows
+     - about 0.2 ns
+   * - Total against 7 ns
+     - 7.58 ns
+
+The time constant of the linear part is about twice the 0.75 ns that the
+feedback factor of 0.54 and gm1/(2 pi Cc) predict. At that corner the pair
+sits 52 mV inside triode. Holding vcmi and vcas with ideal followers in a
+copy of the bench gave 7.34 ns, so the reference accounts for about 0.25 ns
+and the pair headroom for most of the rest: the same corner with the poly at
+wcs gives 6.87 ns.
+
+At fs, 1.32 V, 105 C a different part sets the figure. vcmi drops 44 mV when
+S3 closes and recovers with about 2.5 ns, and the opening of S3 kicks it by
+another 12 mV at the start of phase 2. The step then carries a slow tail of
+about 4 mV, which crosses the 1% band late whenever the fast part overshoots.
+
+4.2 Phase margin at the cold crossings
+--------------------------------------
+
+The lead zero of M8 sits near the unity-gain frequency, so the margin moves
+about 9 degrees between the MIM corners at -40 C. Each change below was run
+at the 60 crossings of ota_ac (the 40 crossings and the 20 with the poly at
+bcs and the MIM at wcs) and at the 60 of integrator_step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Change
+     - Least margin
+     - Longest step
+     - Where the step misses
+   * - First cut
+     - 56.0 deg
+     - 7.58 ns
+     - ss, 1.08 V, 105 C, poly bcs
+   * - M8 from 7 to 9 fingers
+     - 56.2 deg
+     - 7.96 ns
+     - fs, 1.32 V, 105 C, wcs
+   * - M8 13 fingers, Cc 15.2 um square, I6 up by 40% (M7 52 units, M6 23
+       fingers), R1 27 um, R2 40 um
+     - 60.0 deg
+     - 11.03 ns
+     - ss, 1.08 V, 105 C, bcs, and 8.6 ns at ss, 1.08 V, -40 C, wcs
+   * - R1 from 24 to 30 um
+     - 55.6 deg
+     - 8.60 ns
+     - fs, 1.32 V, 105 C, wcs
+   * - vcmi branch at twice and three times the current, same drops
+     - 56.0 deg
+     - 7.39 and 7.31 ns
+     - ss, 1.08 V, 105 C, poly bcs
+
+Runs at four cold corners and three hot ones alone looked better for several
+more changes (Cc 16 um square gave 63.8 degrees, a 33 um pair with the PMOS
+mirror at 0.3 um gave 61.3 degrees and 6.8 ns), but each of those checked at
+every crossing put the step at 8 to 10 ns somewhere. The first cut is kept,
+and the phase-margin row stays in signoff/pending.
+
+4.3 Drops of the vcmi branch independent of the poly sheet
+----------------------------------------------------------
+
+Three ways were tried, each with the rest of the first cut.
+
+1. R1 and R2 as NMOS in triode with the gate at vdd. The drop rose about
+   twice from -40 to 105 C and the step took 8.1 to 9.8 ns at the hot
+   corners.
+2. vcas from a long NMOS diode standing on the replica node A (2.5 uA), with
+   vcmi on R1 alone. The step took 12.7 to 15 ns. A replica node of its own
+   for the diode (A2, a copy of M11 and M9) still gave 10.4 ns, and the vcas
+   level sat 0.1 to 0.15 V above the window of the cascode.
+3. The same diode at 0.5 uA in weak inversion, with 1 pF on vcas, to bring
+   the level down. The operating point no longer reached the ramped state in
+   400 ns, because the branch could not charge its decoupling.
+
+Larger rppd drops (R1 30 um, R2 44 um) moved the step at the failing corner
+to 6.9 ns but put the DC gain at 53.4 dB at fs, 1.08 V, 105 C, wcs, where
+vcas then leaves the cascode no room. The settling row stays in
+signoff/pending.
+
+4.4 Gate of M12
+---------------
+
+With its gate on A, M12 shares the gate voltage of M11 and runs at the same
+overdrive, while Vsd12 = Vsg6 - Vgs10 is only 80 to 130 mV. Vsd12 - Vdsat12
+is -70 mV at sf, 1.08 V, -40 C. A gate from a wide PMOS diode in weak
+inversion (16/0.5 um, fed by one NMOS unit finger) raised it to -26 mV
+there, -18 mV at ss, 1.08 V, 105 C and -63 mV at ff, 1.32 V, 105 C. With
+I10 then fixed by ibias, the integrator step at ss, 1.08 V, 105 C stretched
+to 12 ns, so the change was undone.
+
+4.5 Modulator at -0.75 FS
+-------------------------
+
+The modulator deck takes its DC input as vin_dc. With vin_dc = -0.225 V at
+tt, 1.20 V, 27 C and the extracted OTA core, the run reached its end:
+density 0.125 and an equivalent input of -224.5 mV, with 1009 s of CPU
+(`signoff sim signoff/sdm.toml modulator --at vin_dc=-0.225`). The stop of
+the first cut at 7.28 us came from the schematic with its wire loads.
+`make low-input` repeats the run.
+
+4.6 Drawn core
+--------------
+
+The core is drawn by layout/ota.py from placement tables, 107.3 by 66.2 um.
+The input pair is split into 2-finger segments in ABBA ABBA order and the
+cascodes and the PMOS mirror in ABBA order, with dummies at the row ends.
+The NMOS mirror devices are built from the 4/1.8 um finger in two rows.
+Extraction gives 332.6 fF of wiring. Against the schematic with its wire
+loads the extracted core loses 0.4 degree of phase margin at sf, 1.08 V,
+-40 C. Removing one net's wiring at a time showed where the margin goes:
+x about 1.7 degrees, d1 and d2 1.4, y 1.0, z 0.8, a and b 0.7, tail 0.6.
+
+The kit and its PCells needed these fixes:
+
+- KLayout finds no SG13_dev PCell unless KLAYOUT_PATH points at the kit,
+  and then creates no cell without an error, so the script stops with a
+  hint.
+- The MOS PCell leaves gate fingers unconnected. A poly bar 0.18 um above
+  the active, 0.30 um tall and 0.1 um past the outer gates keeps the
+  enclosure on 0.17 and 0.22 um gates.
+- The PCell's diffusion columns are 0.16 um of Metal1, so every Via1 on
+  them needs a 0.21 by 0.29 um Metal1 patch (V1.c, V1.c1).
+- Via pads of 0.29 um and short trunks fail the minimum area of Metal2 and
+  Metal3, so stacked pads are 0.4 um and wires at least 0.6 um long.
+- The gate bar of a dummy reaches only 0.1 um past its outer gates, which
+  left a notch in Metal1, so the bar covers every column.
+- ntap1 draws nBuLay and must be 1 um wide, so tie strips are ntap1 turned
+  by 90 degrees with the strip length as l.
+- The out trunk beside the vcmi trunk gave 8.5 fF between them, and vcmi is
+  the bench's non-inverting input, so out now has only z beside it.
+- a and b routed to the left channel carried 36 and 33 fF. Trunks beside the
+  pair row cut them to 15 fF each and gave back 0.45 degree.
+- Magic's substrate is vss, so all wire capacitance to the substrate is
+  reported to vss.

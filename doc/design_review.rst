@@ -173,3 +173,105 @@ corners of the specification, and the short ones also at -40, 27 and 105 C.
      - None needed. On the schematic the tail keeps at least 7.6 mV over
        0.15 V at every point, the least at ss, 1.08 V, -40 C.
      - ota_ac: tail_headroom at nine points.
+
+3. Review of the first cut
+==========================
+
+The first transistor cut was read device by device, its benches were run
+again on a clean clone, and its short benches were run at crossings of the
+ranges. Two corners were added to the locked limits from that review:
+ss, 1.08 V, 105 C with the poly at bcs and the MIM at wcs, and sf, 1.08 V,
+-40 C with the passives at bcs. The table gives each finding, V1 to V7, with
+what was done and the run or test that covers it. "Extracted" names a run on
+the drawn OTA core, "schematic" one on the netlist with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - Phase margin of 56.0 degrees at sf, 1.08 V, -40 C with the passives
+       at bcs, and under 60 degrees at seven more cold crossings with the MIM
+       at bcs. Cc moves with the MIM corner against the fixed 0.4 pF load,
+       I6 moves with the supply through mirrors at unequal Vds, and the gate
+       capacitance of M8 hangs along Rz.
+     - blocks a row
+     - Not fixed. The extracted core gives 55.6 degrees there. A larger Cc,
+       more fingers in M8, a larger I6, a shorter M8 and M10 and a smaller
+       pair each raised the cold margin to 60 to 66 degrees but moved the
+       integrator step over 7 ns at other crossings (design notes 4.2). The
+       row is listed in signoff/pending.
+     - ota_phase_margin at the five corners and both temperature ends,
+       extracted; ota_phase_margin_extracted in signoff/ota.toml; the
+       crossings tables.
+   * - V2
+     - The integrator step takes 7.58 ns at ss, 1.08 V, 105 C with the poly
+       at bcs. The vcmi and vcas drops are a fixed current through rppd, so
+       at low sheet resistance the pair falls into triode (-52 mV of pair
+       headroom at ss, 1.08 V, 105 C, bcs).
+     - blocks a row
+     - Not fixed. Triode MOS drops, a vcas diode on the replica node A or
+       on a replica of its own, and larger rppd drops were tried (design
+       notes 4.3). Each one moved the step over 7 ns elsewhere or the DC
+       gain under 55 dB at fs, 1.08 V, 105 C. The extracted core gives
+       7.48 ns at the failing corner. The settling budget is in design note
+       4.1. The row is listed in signoff/pending.
+     - integrator_settling at the five corners and both temperature ends,
+       extracted OTA; the crossings tables.
+   * - V3
+     - The documents state Rz gm6 = (CL + Cc)/Cc, about 2.3, while M8 gives
+       4.7 to 5.5.
+     - erodes margin
+     - The zero belongs on the output pole that C_X and the output
+       capacitance set, so Rz gm6 = (1 + C_O/Cc)(1 + C_X/Cc). ota_ac now
+       fits gm6/Cc, C_O/Cc, C_X/Cc and Rz Cc to the AC node voltages of x,
+       z and out and prints both sides and the zero over the pole. On the
+       extracted core at sf, 1.08 V the ratio is 1.18, 0.99 and 0.78 at
+       -40, 27 and 105 C, and Rz gm6 is 4.46 to 5.84 against 5.07 to 4.76
+       from the formula.
+     - zero_tracking row (0.7 to 1.43) at every corner and temperature end,
+       extracted; tests/test_zeropole.py.
+   * - V4
+     - M12 is in triode at every point, while the old figure read a margin
+       from Vsg6 - Vgs10 - 0.12 V.
+     - wrong figure
+     - The figure is now Vsd12 - Vdsat12 from the device, a row of the
+       schematic headroom configuration. It is -70 mV at sf, 1.08 V, -40 C.
+       A gate from a wide PMOS diode in weak inversion gave -26 mV there
+       and stretched the integrator step to 12 ns, so it was not kept.
+     - m12_headroom in crossings/headroom.toml at the 40 crossings; listed
+       in signoff/pending.
+   * - V5
+     - Nominal input offset of -7.1 mV at ff, 1.32 V, 105 C, against +0.6 mV
+       at typical.
+     - erodes margin
+     - Stated, not fixed. Over the 40 crossings the offset goes negative
+       with fast NMOS, high supply and small MIM values, and is -2.0 mV at
+       ff, 1.32 V, -40 C, bcs, so the charge of the NMOS halves of S3 and S4
+       that no longer cancels is the larger part, and leakage when hot
+       the smaller. That reading comes from the before table only; no run
+       separated the two.
+     - offset_nominal (within 15 mV) at every corner; the crossings tables.
+   * - V6
+     - The modulator at typical with -0.75 FS at its input stopped at 7.28 us
+       with a time step too small at vdd.
+     - blocks a run
+     - The modulator deck takes the DC input as the parameter vin_dc. The
+       run at -0.225 V with the extracted core is recorded in design note
+       4.5.
+     - `signoff sim signoff/sdm.toml modulator --at vin_dc=-0.225`,
+       recorded; listed in signoff/pending until it runs in CI.
+   * - V7
+     - At ff, 1.32 V, -40 C each 5 fF on d1 and d2 costs about 0.7 degree,
+       0.4 degree on y, 0.3 on x, and 2 fF from y to out 0.5 degree.
+     - for the drawing
+     - The layout keeps d1, d2, x and y on trunks beside the pair axis, out
+       beside z only, and y away from out. Extracted wiring is 9.8 fF on d1,
+       8.0 on d2, 7.4 on y and 14.3 on x. Against the schematic with its
+       wire loads the extracted core loses 0.4 degree at sf, 1.08 V, -40 C.
+     - ota_phase_margin extracted; LVS and DRC in signoff/ota.toml.
