@@ -326,9 +326,22 @@ bcs and the MIM at wcs) and at the 60 of integrator_step.
      - 56.0 deg
      - 7.39 and 7.31 ns
      - ss, 1.08 V, 105 C, poly bcs
+   * - M8 9 fingers and I6 up by 40% (M7 52 units, M6 23 fingers)
+     - 61.3 deg
+     - 8.29 ns
+     - fs, 1.32 V, 105 C, wcs, and 7.4 to 7.9 ns at seven cold crossings
+   * - The same with the vcmi branch at three times the current
+     - 61.3 deg
+     - 8.43 ns
+     - fs, 1.32 V, 105 C, bcs, and 7.24 ns at ss, 1.08 V, 105 C, poly bcs;
+       the supply current rises by about 420 uA, which the power limit of
+       1.5 mW at typical does not leave
 
-Runs at four cold corners and three hot ones alone looked better for several
-more changes (Cc 16 um square gave 63.8 degrees, a 33 um pair with the PMOS
+The M8 and I6 change was also drawn, and passed DRC and LVS by table edits
+alone. Its extracted core gave 62.0 degrees at sf, 1.08 V, -40 C, bcs, but
+the step at ss, 1.08 V, 105 C, poly bcs took 7.43 to 10.59 ns over the three
+temperatures, so it was not kept. Runs at four cold corners and three hot
+ones alone looked better for several more changes (Cc 16 um square gave 63.8 degrees, a 33 um pair with the PMOS
 mirror at 0.3 um gave 61.3 degrees and 6.8 ns), but each of those checked at
 every crossing put the step at 8 to 10 ns somewhere. The first cut is kept,
 and the phase-margin row stays in signoff/pending.
@@ -369,11 +382,16 @@ to 12 ns, so the change was undone.
 -------------------------
 
 The modulator deck takes its DC input as vin_dc. With vin_dc = -0.225 V at
-tt, 1.20 V, 27 C and the extracted OTA core, the run reached its end:
-density 0.125 and an equivalent input of -224.5 mV, with 1009 s of CPU
-(`signoff sim signoff/sdm.toml modulator --at vin_dc=-0.225`). The stop of
-the first cut at 7.28 us came from the schematic with its wire loads.
-`make low-input` repeats the run.
+tt, 1.20 V, 27 C the run reached its end both with the extracted OTA core
+(density 0.125, equivalent input -224.5 mV, 1009 s of analysis time) and on
+the schematic with its wire loads (density 0.125, -224.3 mV, 484 s), from
+`signoff sim signoff/sdm.toml modulator --at vin_dc=-0.225`, with and
+without --schematic. The stop at 7.28 us that the review met was not seen
+in either run, so its node and cause were not found here. `make low-input`
+repeats the run with the extracted core. Both runs shared the machine with
+seven others, so their times compare with each other only. The extracted
+core takes about twice the time of the schematic, so the modulator and
+spectrum benches were given 45 and 60 minutes.
 
 4.6 Drawn core
 --------------

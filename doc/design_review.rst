@@ -261,11 +261,11 @@ the drawn OTA core, "schematic" one on the netlist with estimated wire loads.
      - The modulator at typical with -0.75 FS at its input stopped at 7.28 us
        with a time step too small at vdd.
      - blocks a run
-     - The modulator deck takes the DC input as the parameter vin_dc. The
-       run at -0.225 V with the extracted core is recorded in design note
-       4.5.
-     - `signoff sim signoff/sdm.toml modulator --at vin_dc=-0.225`,
-       recorded; listed in signoff/pending until it runs in CI.
+     - The modulator deck takes the DC input as the parameter vin_dc. At
+       -0.225 V the run reached its end with the extracted core and on the
+       schematic (density 0.125 in both), so the stop was not reproduced
+       and its cause was not found (design note 4.5).
+     - `make low-input`, recorded in design note 4.5.
    * - V7
      - At ff, 1.32 V, -40 C each 5 fF on d1 and d2 costs about 0.7 degree,
        0.4 degree on y, 0.3 on x, and 2 fF from y to out 0.5 degree.
