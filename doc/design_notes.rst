@@ -402,7 +402,10 @@ cascodes and the PMOS mirror in ABBA order, with dummies at the row ends.
 The NMOS mirror devices are built from the 4/1.8 um finger in two rows.
 Extraction gives 332.6 fF of wiring. Against the schematic with its wire
 loads the extracted core loses 0.4 degree of phase margin at sf, 1.08 V,
--40 C. Removing one net's wiring at a time showed where the margin goes:
+-40 C. The integrator step moves more: at ss, 1.08 V, -40 C it takes
+7.13 ns with the extracted core (whole sign-off run) against 4.87 ns on the
+schematic, while at ss, 1.08 V, 105 C with the poly at bcs it goes from 7.58
+to 7.48 ns. The cause at the cold corner was not looked into. Removing one net's wiring at a time showed where the margin goes:
 x about 1.7 degrees, d1 and d2 1.4, y 1.0, z 0.8, a and b 0.7, tail 0.6.
 
 The kit and its PCells needed these fixes:
@@ -427,3 +430,20 @@ The kit and its PCells needed these fixes:
   pair row cut them to 15 fF each and gave back 0.45 degree.
 - Magic's substrate is vss, so all wire capacitance to the substrate is
   reported to vss.
+
+4.7 Time-step stops with the extracted core
+-------------------------------------------
+
+The first whole sign-off run with the extracted OTA core lost two modulator
+runs (ss, 1.08 V, -40 C at 2.86 us and sf, 1.08 V, -40 C, bcs at 1.68 us)
+and three offset samples (ff sample 6 at 0.26 us, ss samples 9 and 12 near
+1.3 us) to "timestep too small" at node vdd, the stop of note 2.6. A copy of
+the offset deck at ff, 1.32 V, 105 C with rshunt = 1e9 in place of 1e12
+took sample 6 to its end (-2.23 mV), while gmin = 1e-11, and trtol = 7 with
+maxord = 2, stopped at the same instant. With rshunt = 1e9 ss sample 9 also
+ran (0.98 mV) and both modulator runs went past the instants of their stops,
+but ss sample 12 still stops at 1.246 us, so offset_sigma has no value and is
+listed in signoff/pending. rshunt = 1e9 is now in every deck
+and configuration. It is a 1 Gohm path from every node to ground, which on
+the 0.3 pF summing node is a time constant of 300 us, a leak about 85 dB
+below one cycle. The node behind the stops was still not found.

@@ -220,7 +220,9 @@ the drawn OTA core, "schematic" one on the netlist with estimated wire loads.
        notes 4.3). Each one moved the step over 7 ns elsewhere or the DC
        gain under 55 dB at fs, 1.08 V, 105 C. The extracted core gives
        7.48 ns at the failing corner. The settling budget is in design note
-       4.1. The row is listed in signoff/pending.
+       4.1. With the extracted core the step also takes 7.13 ns at ss,
+       1.08 V, -40 C (4.87 ns on the schematic). The row is listed in
+       signoff/pending.
      - integrator_settling at the five corners and both temperature ends,
        extracted OTA; the crossings tables.
    * - V3
@@ -233,7 +235,10 @@ the drawn OTA core, "schematic" one on the netlist with estimated wire loads.
        z and out and prints both sides and the zero over the pole. On the
        extracted core at sf, 1.08 V the ratio is 1.18, 0.99 and 0.78 at
        -40, 27 and 105 C, and Rz gm6 is 4.46 to 5.84 against 5.07 to 4.76
-       from the formula.
+       from the formula. Over the five corners at both temperature ends the
+       ratio spans 0.73 to 1.72, so Rz follows 1/gm6 but not the
+       capacitances that the pole sees. The row misses at ff, 1.32 V, -40 C
+       and is listed in signoff/pending.
      - zero_tracking row (0.7 to 1.43) at every corner and temperature end,
        extracted; tests/test_zeropole.py.
    * - V4

@@ -75,18 +75,25 @@ yet, are listed with their reasons in `signoff/pending`.
 ## Tools
 
 The project needs these tools on the machine, as the chip image provides
-them: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, GNU
-make and the sign-off command `signoff`. `signoff` is the project's sign-off:
+them: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the
+kit's PCells, Magic and Netgen (which `signoff` runs for DRC, LVS and
+extraction), Python 3.11 with the klayout module, GNU make and the sign-off
+command `signoff`. `signoff` is the project's sign-off:
 it runs the benches of `signoff/sdm.toml` at every corner and holds each
-figure to the specification. Only a run whose last line is `SIGNOFF PASS` is
+figure to the specification, and checks the drawn OTA core of
+`signoff/ota.toml` for DRC, LVS and its extracted phase margin. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
 ## Use
 
 ```
-make          # installs the Python packages, then runs the modulator at tt, 1.2 V, 27 C
-make test     # pytest of the measurement code, then signoff run on each configuration
+make            # installs the Python packages, then runs the modulator at tt, 1.2 V, 27 C
+make test       # pytest, the OTA layout, then signoff run on each configuration
+make layout     # draws the OTA core into build/layout/ota.gds
+make picture    # renders doc/ota_layout.png from the layout
+make crossings  # short benches at the 40 crossings of the ranges, tables in doc/
+make low-input  # the modulator at -0.75 FS, a run too long for CI
 ```
 
 `make` prints the ones density at +FS/4, the SNDR of a -6 dBFS tone and the
@@ -97,8 +104,10 @@ power. `make test` is the command that continuous integration runs.
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
+| `layout/` | klayout.db script of the OTA core and its picture |
+| `crossings/` | configurations run at every crossing of the ranges, outside CI |
 | `benches/` | ngspice decks, one a figure group |
-| `flaxsig/` | measurement code (records, settling, bitstream, spectrum) and the post scripts of the benches |
-| `tests/` | pytest of the measurement code |
+| `flaxsig/` | measurement code (records, settling, bitstream, spectrum, compensation zero and pole), the layout rule script and the post scripts of the benches |
+| `tests/` | pytest of the measurement code and the layout rule script; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review record and design notes |
