@@ -5,7 +5,7 @@ modulator: ones density of the whole modulator at +FS/4 from a supply ramp
 * The first 16 cycles after the ramp are not counted. The post script counts
 * the next 512 decisions, so the record holds 529 phase-1 rises.
 
-.option method=gear reltol=1e-4 trtol=20 rshunt=1e9
+.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
 .include cells/integrator.spice
 .include cells/sdm.spice
 

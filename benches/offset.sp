@@ -6,7 +6,7 @@ offset: input-referred offset of the whole modulator at zero input
 * the offset from the next 64 decisions and the change of vint over them.
 * Each mismatch sample is one run of this deck.
 
-.option method=gear reltol=1e-4 trtol=20 rshunt=1e9
+.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
 .include cells/integrator.spice
 .include cells/sdm.spice
 

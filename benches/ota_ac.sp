@@ -6,7 +6,7 @@ ota_ac: open-loop gain and phase of the OTA into 0.4 pF, with its headroom
 * stated). For the supply ramp it closes the loop directly. For the AC sweeps
 * its inductor opens the loop and the 1 F capacitor couples the drive.
 
-.option method=gear reltol=1e-4 trtol=20 rshunt=1e9
+.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
 
 * supplies and bias
 Vsup  vsup  0     dc {vdd} pwl(0 0 100n {vdd})

@@ -7,7 +7,7 @@ spectrum: SNDR of the whole modulator for a -6 dBFS tone, and its power
 * the tone (bin 5). trtol is 20 in every transient deck, which moved no
 * figure and keeps this run under 20 CPU minutes.
 
-.option method=gear reltol=1e-4 trtol=20 rshunt=1e9
+.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
 .include cells/integrator.spice
 .include cells/sdm.spice
 

@@ -440,10 +440,47 @@ and three offset samples (ff sample 6 at 0.26 us, ss samples 9 and 12 near
 1.3 us) to "timestep too small" at node vdd, the stop of note 2.6. A copy of
 the offset deck at ff, 1.32 V, 105 C with rshunt = 1e9 in place of 1e12
 took sample 6 to its end (-2.23 mV), while gmin = 1e-11, and trtol = 7 with
-maxord = 2, stopped at the same instant. With rshunt = 1e9 ss sample 9 also
-ran (0.98 mV) and both modulator runs went past the instants of their stops,
-but ss sample 12 still stops at 1.246 us, so offset_sigma has no value and is
-listed in signoff/pending. rshunt = 1e9 is now in every deck
-and configuration. It is a 1 Gohm path from every node to ground, which on
-the 0.3 pF summing node is a time constant of 300 us, a leak about 85 dB
-below one cycle. The node behind the stops was still not found.
+maxord = 2, stopped at the same instant. A second whole run with rshunt =
+1e9 in every deck let those two modulator runs through, but stopped the one
+at ss, 1.08 V, 105 C, poly bcs at 7.62 us and ss samples 6 and 12, and it
+moved the integrator step to 8.54 ns at tt, 1.20 V, 27 C (6.73 ns with
+1e12). A 1 Gohm shunt therefore loads some bias node of the design, so
+rshunt stays at 1e12. The node behind the stops was not found, and
+function_corners and offset_sigma are listed in signoff/pending.
+
+4.8 Crossings before and after
+------------------------------
+
+`make crossings` runs the short benches at the 40 crossings of process,
+supply ends, temperature ends and passive corners. doc/crossings_before.md
+is the first cut on the schematic with its wire loads and the headroom rows
+read from device probes. doc/crossings_after.md is the same design with the
+extracted OTA core (run at rshunt = 1e12, before the change of note 4.7),
+and doc/headroom_after.md holds the Vdsat margins on the schematic, with
+M12 now judged by Vsd12 - Vdsat12. The circuit was not changed between them,
+so the tables compare the schematic estimate with the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Row
+     - Before (schematic)
+     - After (extracted core)
+   * - Phase margin, least
+     - 56.0 deg, sf, 1.08 V, -40 C, bcs
+     - 55.6 deg, same crossing
+   * - Integrator step, longest
+     - 6.91 ns, fs, 1.32 V, -40 C, wcs
+     - 8.39 ns, fs, 1.32 V, 105 C, wcs
+   * - Zero over output pole
+     - not measured
+     - 0.58 to 1.87
+   * - S4 on-resistance at vcmi, largest
+     - 1.23 kohm, ss, 1.08 V, -40 C, wcs
+     - 2.40 kohm, ss, 1.08 V, -40 C, bcs
+   * - Vsd12 - Vdsat12, least
+     - not measured (the old proxy read -43.8 mV)
+     - -144.0 mV, sf, 1.32 V, 105 C, wcs
+
+Every miss is listed in signoff/pending with its figure.

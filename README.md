@@ -44,33 +44,45 @@ Each block is one hand-written SPICE subcircuit in `cells/`. `ota`,
 ## Results
 
 The table gives the worst figure of each row of the specification over the
-corners that the row names. Every figure comes from one whole run of
-`signoff run signoff/sdm.toml` on the schematic, with estimated wire and
-plate loads, and names the bench of that run that made it. No layout and no
-behavioural model exist yet, so no figure is extracted and no figure comes
-from the model.
+corners that the row names, from one whole run of `make test` on a clean
+clone (`signoff run` of signoff/sdm.toml and signoff/ota.toml). Every bench
+simulates the drawn OTA core from its extraction, and the other blocks from
+their schematics. No behavioural model exists yet, so no figure comes from
+the model.
 
-| Row | Limit | Worst | At | Bench |
+Two whole runs were made on clean clones. Run A (commit 17ddb5a) has the
+simulator settings of this commit, with every node shunted by 1 Tohm. Run B
+(commit 5264315) shunted every node by 1 Gohm, which moved the integrator
+step (design note 4.7), so that setting was undone. "Extracted" marks a
+figure with the drawn OTA core, "schematic" one from the schematics alone.
+
+| Row | Limit | Worst | At | Source and run |
 |---|---|---|---|---|
-| OTA DC gain into 0.4 pF | 55 dB min | 56.4 dB | ss, 1.08 V, 105 C | ota_ac, nine points |
-| OTA unity-gain bandwidth into 0.4 pF | 200 MHz min | 374 MHz | ss, 1.08 V, 105 C | ota_ac, nine points |
-| OTA phase margin into 0.4 pF | 60 deg min | 60.5 deg | ff, 1.32 V, -40 C | ota_ac, nine points |
-| Integrator settling to 1% | 7 ns max | 6.87 ns | ss, 1.08 V, 105 C | integrator_step, nine points |
-| Input offset sigma, 16 samples | 5 mV max | 2.49 mV | ff, 1.32 V, 105 C | offset, three corners |
-| Power at typical | 1.5 mW max | 1.06 mW | tt, 1.20 V, 27 C | spectrum |
-| SNDR, -6 dBFS, 500 kHz band, transistors | 42 dB min | 46.1 dB | tt, 1.20 V, 27 C | spectrum, 1024 counted cycles |
-| Ones density at +FS/4, 512 cycles | 0.600 to 0.650 | 0.613 to 0.629 | ff and ss | modulator, three corners |
+| OTA DC gain into 0.4 pF | 55 dB min | 56.4 dB | ss, 1.08 V, 105 C | extracted, ota_ac, run B |
+| OTA unity-gain bandwidth into 0.4 pF | 200 MHz min | 348 MHz | ss, 1.08 V, 105 C, poly bcs | extracted, ota_ac, run B |
+| OTA phase margin into 0.4 pF | 60 deg min | 55.6 deg (missed) | sf, 1.08 V, -40 C, bcs | extracted, ota_ac, runs A and B |
+| Integrator settling to 1% | 7 ns max | 7.48 ns (missed) | ss, 1.08 V, 105 C, poly bcs | extracted OTA, integrator_step, run A |
+| Input offset sigma, 16 samples | 5 mV max | not measured | | three samples stop (run A); 1.67 to 1.94 mV in run B with two stops at ss |
+| Power at typical | 1.5 mW max | 1.06 mW | tt, 1.20 V, 27 C | extracted OTA, spectrum, run B |
+| SNDR, -6 dBFS, 500 kHz band, transistors | 42 dB min | 46.7 dB | tt, 1.20 V, 27 C | extracted OTA, spectrum, 1024 counted cycles, run B |
+| Ones density at +FS/4, 512 cycles | 0.600 to 0.650 | 0.615 to 0.627 at three corners | ff, tt, ss poly bcs | extracted OTA, modulator, run A; two runs stop |
 | SNDR, -6 dBFS, from the model | 42 dB min | not built | | |
 | SNR, -3 dBFS, from the model (stretch) | 50 dB min | not built | | |
 | Model against transistors | 1% FS max | not built | | |
 
-The nominal input offset is 0.6 mV at typical, 1.9 mV at ss, 1.08 V, -40 C
-and -7.1 mV at ff, 1.32 V, 105 C. The design's own rows of amplifier headroom
-miss by 1 to 22 mV at some corners (pair, cascode and M12 headroom, and
-Vdsat6 at ss, 105 C), although every row of the specification above is met.
+The drawn core passes DRC and LVS, and the project's own check of LU.b and
+the wide-metal spacing finds no violation. The nominal input offset is
+within -5.4 to +3.3 mV at the five corners (run B).
 
-Rows that are not met yet, and parts of the specification that are not built
-yet, are listed with their reasons in `signoff/pending`.
+The locked limits have five corners, and the rows that take little time run
+at -40, 27 and 105 C at each of them. The phase margin, the integrator step
+and the offset spread do not meet the specification at every corner yet.
+Those rows, the rows of the project's own that miss, and the parts not built
+yet are listed with their figures and reasons in `signoff/pending`. The
+crossings of every process corner, both supply ends, both temperature ends
+and both passive corners are tabled in `doc/crossings_before.md` (first
+cut, schematic) and `doc/crossings_after.md` (extracted core), and the
+design notes and the review record keep what was tried.
 
 ## Tools
 
