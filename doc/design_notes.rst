@@ -484,3 +484,15 @@ so the tables compare the schematic estimate with the extraction.
      - -144.0 mV, sf, 1.32 V, 105 C, wcs
 
 Every miss is listed in signoff/pending with its figure.
+
+4.9 A fault on M8's gate that no row catches
+--------------------------------------------
+
+M8's gate was moved in the schematic and in the layout together, so that LVS
+still matches. On vdd, the fit of the compensation zero gave a negative
+output capacitance and the post script of ota_ac stopped, which voids every
+row of that run. On node a or with one finger, the amplifier oscillated in
+the servo of the supply ramp, so the bench printed no figure. A run that
+gives no figure is not a catch, so this fault is not planted. The bench
+hazard stands: a post-script failure of the zero/pole fit voids every row of
+ota_ac at that point, not only zero_tracking.
