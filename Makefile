@@ -14,7 +14,7 @@ LABEL   ?= after
 # KLayout registers the kit's PCells (library SG13_dev) from this path
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test pytest signoff layout picture crossings low-input clean
+.PHONY: all setup test pytest signoff layout picture crossings low-input model-sweeps plots clean
 
 # Main job: the whole modulator at the typical corner
 all: setup
@@ -63,6 +63,23 @@ crossings: setup layout
 		  echo; cat $$table; } > doc/$${config}_$(LABEL).md; \
 		echo "wrote doc/$${config}_$(LABEL).md"; \
 	done
+
+# Long model records at one corner: DC transfer, SNDR against level and
+# frequency, and the spread over start states and seeds
+CORNER ?= $(TYPICAL)
+MODEL_RUN = build/signoff/sdm.sim.model/spec/model/$(CORNER)
+
+model-sweeps: setup layout
+	$(SIGNOFF) sim signoff/sdm.toml model --corner $(CORNER)
+	$(PYTHON) -m flaxsig.model_sweeps $(MODEL_RUN)/model_params.txt \
+		doc/model_sweeps_$(CORNER).md build/model_sweeps/$(CORNER)
+
+# Datasheet plots from a whole run; RUN names it in every caption
+SPEC ?= build/signoff/sdm/spec
+RUN  ?= make test in this folder
+
+plots: setup
+	$(PYTHON) -m flaxsig.plots $(SPEC) doc "$(RUN)"
 
 clean:
 	rm -rf build

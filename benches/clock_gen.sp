@@ -31,7 +31,7 @@ Cp2d_n    p2d_n    0      15f
 * ---------------------------------------------------------------------------
 * Analysis
 * ---------------------------------------------------------------------------
-.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=20 rshunt=1e12
 .save v(vdd) v(p1) v(p1_n) v(p1d) v(p1d_n) v(p2) v(p2_n) v(p2d) v(p2d_n) i(Vsupply)
 .tran 10p 240n uic
 

@@ -33,7 +33,7 @@ xlat   vdd 0 s_n r_n q q_n sr_latch
 cq     q     0     30f
 cqn    q_n   0     10f
 
-.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=20 rshunt=1e12
 .save v(clk) v(q) v(inp) v(ipsrc) v(vsrc) i(vsup)
 .tran 5p {first+8*period} 0 20p
 

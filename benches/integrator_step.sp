@@ -9,7 +9,7 @@ integrator_step: largest integrator steps in a held phase 2, both polarities
 * of normal operation. The clock is held low for 42 ns in both, so each
 * phase 2 reaches a settled final value.
 
-.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=20 rshunt=1e12
 .include cells/integrator.spice
 .include cells/sdm.spice
 

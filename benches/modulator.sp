@@ -5,7 +5,7 @@ modulator: ones density of the whole modulator at +FS/4 from a supply ramp
 * The first 16 cycles after the ramp are not counted. The post script counts
 * the next 512 decisions, so the record holds 529 phase-1 rises.
 
-.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=20 rshunt=1e12
 .include cells/integrator.spice
 .include cells/sdm.spice
 
@@ -32,7 +32,9 @@ XDUT   vdd 0 clk ibias vin vcm vrefp vrefn dout sdm
 CDO    dout   0      20f
 
 .save v(xdut.vint) v(xdut.p1) v(dout)
-.tran 100p {tend} 0 200p uic
+* The 50 ps step ceiling resolves the comparator's regeneration. With 200 ps
+* the solver stepped across its onset and stopped (design notes, 4.7).
+.tran 100p {tend} 0 50p uic
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ offset: input-referred offset of the whole modulator at zero input
 * the offset from the next 64 decisions and the change of vint over them.
 * Each mismatch sample is one run of this deck.
 
-.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=20 rshunt=1e12
 .include cells/integrator.spice
 .include cells/sdm.spice
 
@@ -32,7 +32,9 @@ XDUT   vdd 0 clk ibias vin vcm vrefp vrefn dout sdm
 CDO    dout   0      20f
 
 .save v(xdut.vint) v(xdut.p1) v(dout)
-.tran 100p {tend} 0 200p uic
+* The 50 ps step ceiling resolves the comparator's regeneration. With 200 ps
+* the solver stepped across its onset and stopped (design notes, 4.7).
+.tran 100p {tend} 0 50p uic
 
 .control
 set num_threads=1

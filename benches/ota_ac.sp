@@ -6,7 +6,7 @@ ota_ac: open-loop gain and phase of the OTA into 0.4 pF, with its headroom
 * stated). For the supply ramp it closes the loop directly. For the AC sweeps
 * its inductor opens the loop and the 1 F capacitor couples the drive.
 
-.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=20 rshunt=1e12
 
 * supplies and bias
 Vsup  vsup  0     dc {vdd} pwl(0 0 100n {vdd})
@@ -79,6 +79,7 @@ meas ac ugb when mag=0 fall=1
 meas ac phase_ugb find phase when mag=0 fall=1
 let ugb_mhz = ugb/1e6
 let phase_margin_deg = 180 + phase_ugb
+wrdata ota_ac_bode.txt mag phase
 echo "ugb_mhz = $&ugb_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
 

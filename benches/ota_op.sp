@@ -6,7 +6,7 @@ ota_op: operating point of the OTA against each device's own Vdsat
 * probes name devices of the schematic, so this bench runs without the
 * layout of the OTA.
 
-.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=20 rshunt=1e12
 
 Vsup  vsup  0     dc {vdd} pwl(0 0 100n {vdd})
 Rsup  vsup  vdd   1

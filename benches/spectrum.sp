@@ -4,10 +4,10 @@ spectrum: SNDR of the whole modulator for a -6 dBFS tone, and its power
 * ============================================================================
 * The first 16 cycles after the ramp are not counted. The post script takes
 * the spectrum of the next 1024 decisions, which hold exactly five periods of
-* the tone (bin 5). trtol is 20 in every transient deck, which moved no
-* figure and keeps this run under 20 CPU minutes.
+* the tone (bin 5). The tolerances follow the design notes, sections 2.3
+* and 4.7 (run time and time-step stops).
 
-.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=20 rshunt=1e12
 .include cells/integrator.spice
 .include cells/sdm.spice
 
@@ -37,7 +37,9 @@ CDO    dout   0      20f
 
 .save v(xdut.vint) v(xdut.p1) v(dout) v(vsup) i(vsup) v(vrp_s) i(vrp) v(vrn_s) i(vrn)
 + v(vcm_s) i(vcm)
-.tran 100p {tend} 0 200p uic
+* The 50 ps step ceiling resolves the comparator's regeneration. With 200 ps
+* the solver stepped across its onset and stopped (design notes, 4.7).
+.tran 100p {tend} 0 50p uic
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ switch_ron: on-resistance of the sampling and right-plate switches
 * XAT sits at the vcmi that the OTA makes, and XLO, XMID and XHI at
 * vcm - 0.3 V, vcm and vcm + 0.3 V.
 
-.option method=gear reltol=1e-4 trtol=20 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=20 rshunt=1e12
 
 Vsup   vsup   0      pwl(0 0 100n {vdd})
 Rsup   vsup   vdd    1

@@ -12,6 +12,14 @@ from flaxsig.bitstream import check_bits
 
 MIN_NOISE_BINS = 4
 DC_BINS        = 2
+MIN_FIT_BINS   = 32
+FIT_LIMIT      = 1.0 / 8
+
+# The ideal loop (1024 cycles, tone bin 5) read at most 9.3 dB of raw over
+# fitted power in our 17147 runs over start states, offsets up to 20 mV and
+# tone phases. 12 dB leaves margin for it, while a -40 dBFS tone at bin 3
+# read 14.2 dB or more.
+RAW_OVER_FIT_DB = 12.0
 
 
 @dataclass(frozen=True)
@@ -31,6 +39,28 @@ class SpectrumResult:
     band_bin: int
     sndr_bins: int
     snr_bins: int
+
+
+@dataclass(frozen=True)
+class ShapedResult:
+    """In-band figures of one record from the fitted first-order noise shape.
+
+    sndr_db is signal over the fitted in-band noise. sndr_raw_db and snr_db
+    are the figures of sndr() for the same record. raw_over_fit_db compares
+    the measured and the fitted power in the in-band noise bins, and passed
+    is false when it exceeds the allowed excess. level is the fitted c of
+    P(f) = c*(2*sin(pi*f/fs))**2 in power per bin, and noise_power the
+    fitted in-band noise in squared input units.
+    """
+
+    sndr_db: float
+    sndr_raw_db: float
+    snr_db: float
+    raw_over_fit_db: float
+    passed: bool
+    level: float
+    noise_power: float
+    fit_bins: int
 
 
 def _tone_bins(center, halfwidth):
@@ -70,6 +100,10 @@ def sndr(samples, fs, f_band, f_tone, binary=True, tone_halfwidth=1, harmonics=5
     the range 2 to the band edge, or fewer than 4 noise bins for either
     figure.
     """
+    return _analyse(samples, fs, f_band, f_tone, binary, tone_halfwidth, harmonics)[0]
+
+
+def _analyse(samples, fs, f_band, f_tone, binary, tone_halfwidth, harmonics):
     # Input checks
     if samples is None:
         raise ValueError("no record")
@@ -122,7 +156,7 @@ def sndr(samples, fs, f_band, f_tone, binary=True, tone_halfwidth=1, harmonics=5
     noise = _band_power(power, snr_set, band_bins)
     if noise_distortion <= 0.0 or noise <= 0.0 or signal_power <= 0.0:
         raise ValueError("zero signal or noise power, the record cannot be measured")
-    return SpectrumResult(
+    result = SpectrumResult(
         sndr_db=10.0 * math.log10(signal_power / noise_distortion),
         snr_db=10.0 * math.log10(signal_power / noise),
         signal_power=signal_power,
@@ -132,4 +166,86 @@ def sndr(samples, fs, f_band, f_tone, binary=True, tone_halfwidth=1, harmonics=5
         band_bin=band_bin,
         sndr_bins=len(sndr_set),
         snr_bins=len(snr_set),
+    )
+    return result, power, window, tone | harmonic_bins, sndr_set
+
+
+def shaped_sndr(samples, fs, f_band, f_tone, binary=True, tone_halfwidth=1, harmonics=5,
+                fit_limit=None, max_raw_over_fit_db=RAW_OVER_FIT_DB):
+    """Return the SNDR of a first-order modulator record from its whole spectrum.
+
+    The record, tone and band are given and checked as for sndr(), whose
+    figures are returned beside the fitted one. The power of the bins from
+    the band edge + 1 up to fit_limit (fs/8 unless given) is fitted with
+    P(f) = c*(2*sin(pi*f/fs))**2, leaving out the tone and its harmonics 2
+    to `harmonics`. The in-band noise is the integral of the fitted shape
+    from DC to f_band, so it does not depend on which bins the tone covers.
+
+    c is the mean of P(k)/G(k) over the fit bins, which is the
+    maximum-likelihood level for bins that scatter exponentially about
+    c*G(k). G(k) is the shape seen through the Hann window,
+    2 - 2*r*cos(2*pi*k/N) with r the lag-one correlation of the window,
+    which lifts the low bins by about a third of a bin squared.
+
+    The fit stops at fs/8 because the shape holds only below about fs/5 for
+    a -6 dBFS tone. Above that the loop's patterns for densities between
+    1/4 and 3/4 lift the spectrum well over the shape (fs/4 to fs/2 by 2.6
+    to 6.5 times on a 65536-cycle ideal record). The in-band bins are left
+    out of the fit, so that an in-band excess cannot pull the fit along
+    with it. Such an excess (an in-band tone, a noise floor) is caught
+    instead by comparing the measured power of the noise bins of sndr()
+    with the fitted power in the same bins. No white floor is fitted,
+    because on the ideal loop such a term is set by the few bins just above
+    the band and pulled the figure down to 32.8 dB in some runs.
+
+    Note that with four noise bins in a 1024-cycle record the raw ratio of
+    the ideal loop spreads from -16 to +9.3 dB, so the check only resolves
+    an in-band excess larger than max_raw_over_fit_db. A leaky integrator
+    (pole 1 - 1/A, A from 3 to 50) passed it in most runs.
+
+    Raises ValueError as sndr() does, for a fit_limit outside f_band to
+    fs/2, or for fewer than 32 fit bins.
+    """
+    raw, power, window, excluded, noise_bins = _analyse(
+        samples, fs, f_band, f_tone, binary, tone_halfwidth, harmonics)
+    if fit_limit is None:
+        fit_limit = FIT_LIMIT * fs
+    if not f_band < fit_limit <= fs / 2:
+        raise ValueError(f"fit limit {fit_limit:.6g} Hz must lie above the band "
+                         f"and at most at fs/2")
+
+    # Fit bins
+    length = window.size
+    limit_bin = math.floor(fit_limit * length / fs)
+    fit = np.array(sorted(set(range(raw.band_bin + 1, limit_bin + 1)) - excluded), dtype=int)
+    if fit.size < MIN_FIT_BINS:
+        raise ValueError(f"{fit.size} fit bins, at least {MIN_FIT_BINS} needed; "
+                         f"lengthen the record or raise the fit limit")
+
+    # Shape through the window
+    lag_one = float(np.sum(window[:-1] * window[1:]) / np.sum(window ** 2))
+    bins = np.arange(power.size)
+    shape = 2.0 - 2.0 * lag_one * np.cos(2.0 * np.pi * bins / length)
+
+    # Level and in-band noise
+    level = float(np.mean(power[fit] / shape[fit]))
+    if not level > 0.0:
+        raise ValueError("no noise above the band, the shape cannot be fitted")
+    band_bins = f_band * length / fs
+    noise = level * (2.0 * band_bins - length / np.pi * math.sin(2.0 * np.pi * band_bins / length))
+
+    # Raw against fit in the same bins
+    used = sorted(noise_bins)
+    ratio = float(np.sum(power[used]) / (level * np.sum(shape[used])))
+    raw_over_fit_db = 10.0 * math.log10(ratio) if ratio > 0.0 else -math.inf
+
+    return ShapedResult(
+        sndr_db=10.0 * math.log10(raw.signal_power / noise),
+        sndr_raw_db=raw.sndr_db,
+        snr_db=raw.snr_db,
+        raw_over_fit_db=raw_over_fit_db,
+        passed=raw_over_fit_db <= max_raw_over_fit_db,
+        level=level,
+        noise_power=noise,
+        fit_bins=int(fit.size),
     )

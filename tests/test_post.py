@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from flaxsig import ideal_modulator, ones_density
-from flaxsig.post import PERIOD, decisions, integrator_step
+from flaxsig.post import FS, PERIOD, decisions, integrator_step, spectrum
+from flaxsig.spectrum import shaped_sndr
 
 VDD = 1.2
 T0 = 150e-9
@@ -17,10 +18,10 @@ def write_record(path, t, *columns):
     np.savetxt(path, np.column_stack(rows))
 
 
-def loop_record(path, u, cycles, vint0=0.02):
+def loop_record(path, u, cycles, vint0=0.02, step=0.05e-9):
     """A record of vint, p1 and q from the ideal loop, one strobe a period."""
     bits, vint = ideal_modulator(u, cycles, vint0=vint0)
-    t = np.arange(0.0, T0 + (cycles + 1) * PERIOD, 0.05e-9)
+    t = np.arange(0.0, T0 + (cycles + 1) * PERIOD, step)
     k = np.floor((t - T0) / PERIOD).astype(int)
     phase = (t - T0) - k * PERIOD
     p1 = np.where((k >= 0) & (phase < PERIOD / 2), VDD, 0.0)
@@ -59,6 +60,39 @@ def test_decisions_refuse_a_short_record(tmp_path):
 def test_decisions_refuse_a_missing_record(tmp_path):
     with pytest.raises(ValueError):
         decisions(tmp_path, "modulator.txt", VDD, T0, 16)
+
+
+# ----------------------------------------------------------------------------
+# Spectrum
+# ----------------------------------------------------------------------------
+
+def tone_record(path, in_band=0.0):
+    """1041 cycles of the ideal loop with the bench tone, and the 1024 counted bits."""
+    k = np.arange(1041)
+    u = 0.15 * np.sin(2 * np.pi * 5 * k / 1024) + in_band * np.sin(2 * np.pi * 3 * k / 1024)
+    bits, _ = loop_record(path, u, 1041, step=0.25e-9)
+    return bits[16:1040]
+
+
+def test_spectrum_reports_the_fitted_figure(tmp_path, capsys):
+    bits = tone_record(tmp_path / "spectrum.txt")
+    spectrum(tmp_path, VDD, T0 + 15.5 * PERIOD, 1024, 5)
+    got = figures(capsys)
+    expected = shaped_sndr(bits, FS, 500e3, 5 * FS / 1024)
+
+    assert set(got) == {"sndr_db", "sndr_raw_db", "snr_db", "raw_over_fit_db"}
+    assert got["sndr_db"] == pytest.approx(expected.sndr_db, rel=1e-5)
+    assert got["sndr_raw_db"] == pytest.approx(expected.sndr_raw_db, rel=1e-5)
+    assert got["snr_db"] == pytest.approx(expected.snr_db, rel=1e-5)
+    assert got["raw_over_fit_db"] == pytest.approx(expected.raw_over_fit_db, rel=1e-5, abs=1e-5)
+    assert 47.0 < got["sndr_db"] < 52.0
+
+
+def test_spectrum_refuses_an_in_band_tone(tmp_path, capsys):
+    tone_record(tmp_path / "spectrum.txt", in_band=5e-3)
+    with pytest.raises(ValueError, match=r"sndr_raw_db = .*sndr_db = "):
+        spectrum(tmp_path, VDD, T0 + 15.5 * PERIOD, 1024, 5)
+    assert "sndr_db" not in capsys.readouterr().out
 
 
 # ----------------------------------------------------------------------------

@@ -9,6 +9,7 @@ import pytest
 from scipy.signal import periodogram
 
 from flaxsig import ideal_modulator, sndr
+from flaxsig.spectrum import RAW_OVER_FIT_DB, shaped_sndr
 
 FS         = 64e6
 F_BAND     = 500e3
@@ -179,3 +180,145 @@ def test_record_too_short_for_noise_bins():
         sndr(bits, FS, F_BAND, 3 * FS / 512)
     with pytest.raises(ValueError, match="noise bins"):
         sndr(GOOD_BITS, FS, F_BAND, 3 * FS / 1024)
+
+
+# ----------------------------------------------------------------------------
+# Fitted noise shape
+# ----------------------------------------------------------------------------
+
+# Ideal loop over START_STATES x OFFSETS, 1024 cycles, tone bin 5, as read
+# by test_fit_resolves_the_ideal_loop in our run (min, median, max in dB)
+START_STATES = np.linspace(-0.15, 0.15, 61)
+OFFSETS      = np.linspace(-5e-3, 5e-3, 21)
+FIT_DB       = (47.55, 49.28, 51.41)
+RAW_DB       = (38.26, 48.02, 60.57)
+RATIO_DB     = (-13.43, -0.53, 8.71)
+
+
+def loop_bits(u, vint0, offset, leak=None):
+    """First-order loop with an optional integrator pole of 1 - 1/leak."""
+    if leak is None:
+        return ideal_modulator(u, u.size, vint0=vint0, offset=offset)[0]
+    pole = 1.0 - 1.0 / leak
+    bits = np.empty(u.size, dtype=np.int8)
+    vint = vint0
+    for k in range(u.size):
+        bits[k] = vint > 0.0
+        feedback = FULL_SCALE if bits[k] else -FULL_SCALE
+        vint = pole * vint + 0.5 * (u[k] + offset - feedback)
+    return bits
+
+
+def spread(results, name):
+    values = np.array([getattr(result, name) for result in results])
+    return values.min(), np.median(values), values.max()
+
+
+def test_fit_resolves_the_ideal_loop():
+    u = AMPLITUDE * np.sin(2 * np.pi * 5 * np.arange(1024) / 1024)
+    results = [shaped_sndr(loop_bits(u, vint0, offset), FS, F_BAND, GOOD_TONE)
+               for vint0 in START_STATES for offset in OFFSETS]
+    fit, raw, ratio = (spread(results, name)
+                       for name in ("sndr_db", "sndr_raw_db", "raw_over_fit_db"))
+
+    np.testing.assert_allclose(fit, FIT_DB, atol=0.05)
+    np.testing.assert_allclose(raw, RAW_DB, atol=0.05)
+    np.testing.assert_allclose(ratio, RATIO_DB, atol=0.05)
+    assert all(result.passed for result in results)
+    assert fit[0] > 42.0
+    assert raw[2] - raw[0] > 5 * (fit[2] - fit[0])
+
+    # 65536-cycle records of the same loop resolve the band on their own
+    cycles = 65536
+    u = AMPLITUDE * np.sin(2 * np.pi * 320 * np.arange(cycles) / cycles)
+    long_record = [sndr(loop_bits(u, 0.0, offset), FS, F_BAND, 320 * FS / cycles).sndr_db
+                   for offset in (-4e-3, -2e-3, 0.0, 2e-3, 4e-3)]
+    centre = np.median(long_record)
+    assert fit[1] == pytest.approx(centre, abs=1.0)
+    assert centre - 2.5 < fit[0] and fit[2] < centre + 2.5
+    assert raw[0] < centre - 8.0 and raw[2] > centre + 8.0
+
+
+def test_in_band_tone_fails_the_check():
+    # 3 mV at bin 3 adds 5/6 of its power to noise bins 2 and 3, so the raw
+    # figure falls to about 10*log10(0.125/(8*5e-5*5/6/4)) = 31.8 dB
+    t = np.arange(1024)
+    u = AMPLITUDE * np.sin(2 * np.pi * 5 * t / 1024) + 3e-3 * np.sin(2 * np.pi * 3 * t / 1024 + 0.3)
+    results = [shaped_sndr(loop_bits(u, vint0, offset), FS, F_BAND, GOOD_TONE)
+               for vint0 in START_STATES for offset in OFFSETS[::5]]
+
+    assert not any(result.passed for result in results)
+    assert min(result.raw_over_fit_db for result in results) > RAW_OVER_FIT_DB + 2.0
+    assert all(FIT_DB[0] - 0.2 < result.sndr_db < FIT_DB[2] + 0.2 for result in results)
+    assert np.median([result.sndr_raw_db for result in results]) == pytest.approx(31.8, abs=0.5)
+
+
+def test_leaky_loop_raises_the_ratio():
+    # A pole of 1 - 1/20 lifts the in-band bins, but within the spread of a
+    # 1024-cycle record, so it shows in the median rather than in one run
+    u = AMPLITUDE * np.sin(2 * np.pi * 5 * np.arange(1024) / 1024)
+    results = [shaped_sndr(loop_bits(u, vint0, offset, leak=20), FS, F_BAND, GOOD_TONE)
+               for vint0 in START_STATES for offset in OFFSETS[::5]]
+    fit, raw, ratio = (spread(results, name)
+                       for name in ("sndr_db", "sndr_raw_db", "raw_over_fit_db"))
+
+    assert ratio[1] > RATIO_DB[1] + 4.0
+    assert raw[1] < RAW_DB[1] - 3.0
+    assert fit[1] == pytest.approx(FIT_DB[1], abs=0.5)
+
+
+# Listed miss (signoff/pending, spectrum_leak): four in-band bins spread
+# about 25 dB on the ideal loop, so no factor catches this leak in one run
+@pytest.mark.xfail(reason="listed miss: the in-band check passes a loop with a pole of 1 - 1/10",
+                   strict=True)
+def test_leaky_loop_fails_the_check():
+    u = AMPLITUDE * np.sin(2 * np.pi * 5 * np.arange(1024) / 1024)
+    results = [shaped_sndr(loop_bits(u, vint0, offset, leak=10), FS, F_BAND, GOOD_TONE)
+               for vint0 in START_STATES[::6] for offset in OFFSETS[::10]]
+    assert not any(result.passed for result in results)
+
+
+def test_fit_recovers_a_known_shape():
+    cycles, tone_bin, sigma = 65536, 320, 0.05
+    error = np.random.default_rng(3).normal(0.0, sigma, cycles + 1)
+    record = tone(cycles, tone_bin, SINE) + error[1:] - error[:-1]
+    result = shaped_sndr(record, FS, F_BAND, tone_bin * FS / cycles, binary=False)
+
+    # White error of variance sigma**2 through 1 - z^-1, one-sided
+    level = 2 * sigma ** 2 / cycles
+    in_band = 2 * sigma ** 2 / FS * (2 * F_BAND - FS / math.pi * math.sin(2 * math.pi * F_BAND / FS))
+    assert in_band == pytest.approx(sigma ** 2 * math.pi ** 2 / (3 * OSR ** 3), rel=1e-3)
+
+    assert result.level == pytest.approx(level, rel=0.04)
+    assert result.noise_power == pytest.approx(in_band, rel=0.04)
+    assert result.sndr_db == pytest.approx(10 * math.log10(SINE ** 2 / 2 / in_band), abs=0.2)
+    assert result.raw_over_fit_db == pytest.approx(0.0, abs=0.5)
+    assert result.passed
+    assert result.fit_bins == 8192 - 512 - 4 * 3
+
+
+@pytest.mark.parametrize("record", [None, [], np.array([])])
+def test_fit_refuses_a_missing_record(record):
+    with pytest.raises(ValueError):
+        shaped_sndr(record, FS, F_BAND, GOOD_TONE)
+
+
+def test_fit_refuses_garbled_records():
+    bits = GOOD_BITS.astype(float)
+    bits[17] = np.nan
+    with pytest.raises(ValueError):
+        shaped_sndr(bits, FS, F_BAND, GOOD_TONE)
+    with pytest.raises(ValueError, match="0 and 1"):
+        shaped_sndr(2 * GOOD_BITS.astype(float) - 1, FS, F_BAND, GOOD_TONE)
+    with pytest.raises(ValueError):
+        shaped_sndr(GOOD_BITS[:, None], FS, F_BAND, GOOD_TONE)
+
+
+def test_fit_refuses_too_few_bins():
+    with pytest.raises(ValueError, match="fit bins"):
+        shaped_sndr(GOOD_BITS, FS, F_BAND, GOOD_TONE, fit_limit=2e6)
+    with pytest.raises(ValueError, match="fit bins"):
+        shaped_sndr(modulator_record(256, 5)[0], FS, 4 * F_BAND, 5 * FS / 256)
+    for limit in (F_BAND, 0.6 * FS):
+        with pytest.raises(ValueError, match="fit limit"):
+            shaped_sndr(GOOD_BITS, FS, F_BAND, GOOD_TONE, fit_limit=limit)

@@ -1,0 +1,43 @@
+model_ota_gain: OTA DC gain against output level for the model
+* ============================================================================
+* ota_gain.sp   OTA low-frequency gain across the output swing
+* ============================================================================
+* The servo of the open-loop bench holds the output at vcm + level. Each
+* level prints one line "ota_gain LEVEL GAIN" in volts and V/V.
+
+* supplies and bias
+Vsup  vsup  0     dc {vdd} pwl(0 0 100n {vdd})
+Rsup  vsup  vdd   1
+Ibias vdd   ibias 10u
+Rsh   vdd   ibias 10meg
+
+* amplifier with the integrator's load
+XDUT  vdd   0     ibias vcmi inn out vcmi ota
+CL    out   0     0.4p
+
+* output servo and AC drive
+Vtgt  tgt   0     dc {vdd/2}
+Esrv  fb    0     vol='v(vcmi) + v(out) - v(tgt)'
+Lsrv  fb    inn   1n
+Cac   inn   ac    1p
+Vac   ac    0     dc 0 ac 1
+
+.control
+set num_threads=1
+tran 1n 400n uic
+alter lsrv = 1e6
+alter cac = 1
+
+* levels about vcm
+let mid_v = vecmax(v(vdd))/2
+set mid = "$&mid_v"
+foreach level -0.55 -0.50 -0.45 -0.40 -0.35 -0.30 -0.25 -0.20 -0.15 -0.10 -0.05 0.00 0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55
+  let target = $mid + $level
+  alter vtgt dc = $&target
+  ac lin 1 100 100
+  let gain_now = mag(v(out)/(v(vcmi) - v(inn)))
+  echo "ota_gain $level $&gain_now"
+end
+rusage time
+.endc
+.end

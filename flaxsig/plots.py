@@ -1,0 +1,167 @@
+# ============================================================================
+# plots.py   Datasheet plots from the runs of one sign-off
+# ============================================================================
+"""usage: python3 -m flaxsig.plots SPEC_DIR DOC_DIR RUN_NAME
+
+SPEC_DIR is build/signoff/sdm/spec of a whole run (or of a clone), and
+RUN_NAME names that run in each plot's caption line.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+plt.rcParams.update({"axes.titlesize": 9, "axes.labelsize": 8, "xtick.labelsize": 7,
+                     "ytick.labelsize": 7})
+import numpy as np
+from scipy.signal import get_window
+
+from flaxsig.model import read_params, run_model
+from flaxsig.post import decisions
+from flaxsig.records import read_wrdata
+
+FS      = 64e6
+BAND    = 500e3
+TYPICAL = "tt_1p20V_27C"
+
+
+def psd_dbfs(bits):
+    """Power per bin of a +-1 record with a periodic Hann window, a full-scale sine at 0 dBFS."""
+    record = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    window = get_window("hann", record.size)
+    spectrum = np.fft.rfft(record * window)
+    power = 4.0 * np.abs(spectrum) ** 2 / np.sum(window) ** 2
+    frequency = np.arange(power.size) * FS / record.size
+    return frequency[1:], 10 * np.log10(power[1:] + 1e-30)
+
+
+def last_figure(folder, name):
+    """The last value printed as 'name = number' by a run or its post script, or None."""
+    found = []
+    for log in (folder / "run.log", folder / "post.log"):
+        if log.exists():
+            found += re.findall(rf"^{name} = ([0-9.eE+-]+)", log.read_text(errors="replace"), re.M)
+    return float(found[-1]) if found else None
+
+
+def save(figure, path, caption):
+    figure.text(0.01, 0.01, caption, fontsize=6, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def spectra(spec, doc, run):
+    folder = spec / "spectrum" / TYPICAL
+    bits, _ = decisions(folder, "spectrum.txt", 1.2, 392e-9, 1024)
+    params, _ = read_params(spec / "model" / TYPICAL / "model_params.txt")
+    work = Path("build/plots")
+    work.mkdir(parents=True, exist_ok=True)
+    model_bits, _ = run_model(params, work, 8192, amplitude=0.5 * params.full_scale, tone_bin=19)
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for record, label in ((model_bits, "model, 8192 cycles, 148.4 kHz"),
+                          (bits, "transistors, 1024 cycles, 312.5 kHz")):
+        frequency, level = psd_dbfs(record)
+        axis.semilogx(frequency, level, lw=0.7, label=label)
+    axis.axvline(BAND, color="0.5", ls="--", lw=0.8)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Power per bin (dBFS)")
+    axis.set_title("Output spectrum at -6 dBFS, typical corner")
+    axis.legend(fontsize=7)
+    save(figure, doc / "spectrum.png", f"{run}: spectrum bench and model bench at {TYPICAL}")
+
+
+def sndr_level(sweeps, doc, run):
+    table = np.loadtxt(sweeps / "sndr_level.txt")
+    figure, axis = plt.subplots(figsize=(5.2, 3.4))
+    axis.plot(table[:, 0], table[:, 1], "o-", ms=3, label="SNDR")
+    axis.plot(table[:, 0], table[:, 2], "s--", ms=3, label="SNR")
+    axis.axhline(42, color="0.5", ls=":", lw=0.8)
+    axis.set_xlabel("Input level (dBFS)")
+    axis.set_ylabel("dB in 500 kHz")
+    axis.set_title("Model SNDR against input level, typical corner")
+    axis.legend(fontsize=7)
+    save(figure, doc / "sndr_level.png", f"{run}: model, make model-sweeps at {TYPICAL}")
+
+
+def integrator_step(spec, doc, run):
+    runs = sorted((spec / "integrator_step").glob("*"))
+    worst, worst_time = None, -1.0
+    for folder in runs:
+        value = last_figure(folder, "settle_ns")
+        if value is not None and value > worst_time:
+            worst, worst_time = folder, value
+    if worst is None:
+        raise ValueError("no integrator_step run with a settle_ns figure")
+    record = read_wrdata(worst / "integrator_step.txt")
+    t, vint = record.time, record.values[:, 0]
+    keep = t > t[-1] - 120e-9
+    figure, axis = plt.subplots(figsize=(5.6, 3.4))
+    axis.plot(1e9 * t[keep], vint[keep], lw=0.8)
+    axis.set_xlabel("Time (ns)")
+    axis.set_ylabel("vint (V)")
+    axis.set_title(f"Held integrator steps, {worst.name} ({worst_time:.2f} ns)")
+    save(figure, doc / "integrator_step.png", f"{run}: integrator_step bench, extracted OTA core")
+
+
+def ota_bode(spec, doc, run):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(5.6, 4.6), sharex=True)
+    for folder in sorted((spec / "ota_ac").glob("*")):
+        path = folder / "ota_ac_bode.txt"
+        if not path.exists():
+            continue
+        data = np.loadtxt(path)
+        magnitude.semilogx(data[:, 0], data[:, 1], lw=0.6)
+        phase.semilogx(data[:, 0], data[:, 3], lw=0.6, label=folder.name)
+    magnitude.axhline(0, color="0.5", lw=0.6)
+    magnitude.set_ylabel("Gain (dB)")
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    phase.legend(fontsize=4, ncol=3)
+    magnitude.set_title("OTA open loop into 0.4 pF, every corner and temperature")
+    save(figure, doc / "ota_bode.png", f"{run}: ota_ac bench, extracted OTA core")
+
+
+def offsets(spec, doc, run):
+    values = {}
+    for folder in sorted((spec / "offset").glob("*sample*")):
+        value = last_figure(folder, "offset_mv")
+        if value is not None:
+            values.setdefault(folder.name.split("_sample")[0], []).append(value)
+    if not values:
+        raise ValueError("no offset sample with an offset_mv figure")
+    figure, axis = plt.subplots(figsize=(5.6, 3.2))
+    for index, (corner, samples) in enumerate(sorted(values.items())):
+        axis.plot(samples, np.full(len(samples), index), "o", ms=3,
+                  label=f"{corner}: sigma {np.std(samples, ddof=1):.2f} mV")
+    axis.set_yticks([])
+    axis.set_xlabel("Input-referred offset (mV)")
+    axis.set_title("Offset of the mismatch samples")
+    axis.legend(fontsize=7)
+    save(figure, doc / "offset_samples.png", f"{run}: offset bench, 16 samples a corner")
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise SystemExit(__doc__)
+    spec, doc, run = Path(argv[1]), Path(argv[2]), argv[3]
+    spectra(spec, doc, run)
+    integrator_step(spec, doc, run)
+    ota_bode(spec, doc, run)
+    offsets(spec, doc, run)
+    sweeps = Path("build/model_sweeps") / TYPICAL
+    if (sweeps / "sndr_level.txt").exists():
+        sndr_level(sweeps, doc, run)
+    else:
+        print(f"no {sweeps / 'sndr_level.txt'}: run make model-sweeps for the level plot")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
