@@ -437,16 +437,69 @@ The kit and its PCells needed these fixes:
 The first whole sign-off run with the extracted OTA core lost two modulator
 runs (ss, 1.08 V, -40 C at 2.86 us and sf, 1.08 V, -40 C, bcs at 1.68 us)
 and three offset samples (ff sample 6 at 0.26 us, ss samples 9 and 12 near
-1.3 us) to "timestep too small" at node vdd, the stop of note 2.6. A copy of
-the offset deck at ff, 1.32 V, 105 C with rshunt = 1e9 in place of 1e12
-took sample 6 to its end (-2.23 mV), while gmin = 1e-11, and trtol = 7 with
-maxord = 2, stopped at the same instant. A second whole run with rshunt =
-1e9 in every deck let those two modulator runs through, but stopped the one
-at ss, 1.08 V, 105 C, poly bcs at 7.62 us and ss samples 6 and 12, and it
-moved the integrator step to 8.54 ns at tt, 1.20 V, 27 C (6.73 ns with
-1e12). A 1 Gohm shunt therefore loads some bias node of the design, so
-rshunt stays at 1e12. The node behind the stops was not found, and
-function_corners and offset_sigma are listed in signoff/pending.
+1.3 us) to "timestep too small" at node vdd, the stop of note 2.6. A second
+whole run with rshunt = 1e9 let the two modulator runs through but stopped
+others, and moved the integrator step to 8.54 ns at tt, 1.20 V, 27 C (6.73
+ns with 1e12), so a 1 Gohm shunt loads some bias node and rshunt stays at
+1e12.
+
+Every node was saved over the last 8 ns before the stop at sf, 1.08 V,
+-40 C, bcs. The stop falls 1.6 ns after the strobe, while the StrongARM
+regenerates: the buffer node bn moves 0.45 V between two accepted points,
+and r_n overshoots vdd by 11 mV. The extracted core only moves vint, and
+with it the instant of a close decision. Copies of the five failing decks
+were run with the options changed.
+
+.. list-table:: Failing decks against simulator options
+   :header-rows: 1
+
+   * - Options (gear unless stated)
+     - Modulator sf -40 C bcs
+     - Modulator ss -40 C
+     - Offset ff 6, ss 9, ss 12
+   * - As signed off before (trtol = 20, 200 ps ceiling)
+     - stops at 1.68 us
+     - stops at 2.86 us
+     - stop at 0.26, 1.32, 1.25 us
+   * - abstol = 1e-10, vntol = 1e-5
+     - runs to 1.75 us (copy cut there)
+     - stops at 3.70 us
+     - run, 131 to 173 s each
+   * - the same with gmin = 1e-10
+     -
+     - stops at 3.70 us
+     -
+   * - the same with trap in place of gear
+     - stops at 5.57 us
+     - runs, 768 s
+     - run, 100 to 114 s each
+   * - trap, and 2 fF in place of 0.5 fF on bn and bp
+     - stops at 3.21 us
+     -
+     -
+   * - gear, and 2 fF on bn and bp
+     - runs, 984 s
+     - runs, 961 s
+     -
+   * - abstol and vntol with a 50 ps step ceiling
+     - runs, 1215 s
+     - runs, 1219 s
+     -
+
+A copy of the ss deck was saved in full around its stop at 3.70 us and
+showed the same event as at sf: bn rose 0.37 V in one accepted step of
+104 ps, and r_n was pushed 31 mV above vdd through the Cgd of its driver.
+With a 200 ps ceiling the solver can step across the onset of the
+regeneration, whose time constant is tens of picoseconds.
+
+Fix: abstol = 1e-10 A and vntol = 10 uV in every deck and configuration,
+and a 50 ps step ceiling in the modulator, offset and spectrum decks (the
+integrator step deck already runs at 50 ps). Newton then stops on a
+residual of 100 pA, against bias currents of 9 uA and more. Three passing
+ff offset samples moved by 0.007 to 0.024 mV with the new tolerances. The
+wire loads of the comparator were left at their estimate, because a
+heavier load would have been chosen for the simulator and not for the
+layout. The times in the table come from copies run eight at a time.
 
 4.8 Crossings before and after
 ------------------------------
@@ -496,3 +549,68 @@ the servo of the supply ramp, so the bench printed no figure. A run that
 gives no figure is not a catch, so this fault is not planted. The bench
 hazard stands: a post-script failure of the zero/pole fit voids every row of
 ota_ac at that point, not only zero_tracking.
+
+5. Model
+========
+
+5.1 Settling parameters of the model
+------------------------------------
+
+A log-linear fit of the held step's error between 5% and 0.2% gave a time
+constant of 5.6 ns at ss, 1.08 V, -40 C, because the tail of the step is the
+slow recovery of vcmi from the S3 charge (note 4.1), while the error after
+the regular phase 2 is only 0.99%. One pole of 5.6 ns would leave 28% of
+the step. The model bench therefore measures the error that the held step
+leaves after the median width of the regular phase-2 pulses, and solves for
+the time constant with which slewing and one pole leave exactly that error
+(1.57 ns there). The largest step then settles as badly in the model as on
+the transistors, and smaller steps settle a little better than the slow
+tail allows.
+
+5.2 A third circuit fault for the model
+---------------------------------------
+
+Two slips were planted in sc_branch and run through the model bench at tt,
+1.20 V, 27 C. Neither is kept, because neither failed a model row by its
+figure.
+
+- Both C1 units drawn at 0.572 um in place of 5.72 um. The charge transfer
+  fell to 0.062 and the noise estimate rose to 0.47 mV across C1 and 1.6 mV
+  referred from vint, still about 54 dB under a -6 dBFS tone in the band,
+  and the transistor run of the bench then stopped at 6.03 us with the
+  time-step stop of note 4.7.
+- The second input of the S2N gate NOR on p2d_n in place of q, so that S2N
+  closes in every phase 2. In the held step with q high, S2P and S2N then
+  hold the left plate at a divider of the references and the step was
+  0.1 mV, so the settling law had no solution and the bench stopped.
+
+A first-order loop takes an input and its own DAC through the same C1, so
+a linear error of the sampling path cancels in the ones density, and the
+model's SNDR moves only with the swing, a gain under about 10, or slewing
+that truncates the largest step. Those live in the drawn OTA core.
+
+5.3 Run time of the whole sign-off
+----------------------------------
+
+Run C (`.ci/run` on a clean clone of commit bce4811) took about 70 minutes
+on 8 cores, of which the spec check of signoff/sdm.toml took 3951 s. The
+spectrum run alone took 2344 s of analysis time, each modulator run 1160 to
+1262 s, and each mismatch sample of the offset bench up to 235 s. The model
+bench repeats the 512-cycle transistor run at each corner, because a bench
+shares no results, and so doubles the modulator's share. The CI aim of 30
+minutes is missed by that much, and no record was shortened to meet it.
+
+5.4 Bench traps of the model decks
+----------------------------------
+
+- The gain deck first stepped its output level with a vector inside the
+  control loop. Each ac analysis makes a new current plot, so the vector
+  was lost after the first level and no gain line was printed. The levels
+  are now a foreach list of strings.
+- The noise deck first gave its input source no AC value, so ngspice
+  aborted the sweep with "ac input not found". Vin now has ac 1.
+- The gain deck takes each level's operating point afresh after its supply
+  ramp and does not check it against a ramped state, as ota_ac does with
+  startup_mv. At the five corners of run C the gain at mid-rail agreed with
+  ota_ac's DC gain at the same temperature within 0.01 dB, but the check
+  itself is not built.

@@ -181,7 +181,7 @@ The first transistor cut was read device by device, its benches were run
 again on a clean clone, and its short benches were run at crossings of the
 ranges. Two corners were added to the locked limits from that review:
 ss, 1.08 V, 105 C with the poly at bcs and the MIM at wcs, and sf, 1.08 V,
--40 C with the passives at bcs. The table gives each finding, V1 to V7, with
+-40 C with the passives at bcs. The table gives each finding, V1 to V8, with
 what was done and the run or test that covers it. "Extracted" names a run on
 the drawn OTA core, "schematic" one on the netlist with estimated wire loads.
 
@@ -280,3 +280,20 @@ the drawn OTA core, "schematic" one on the netlist with estimated wire loads.
        8.0 on d2, 7.4 on y and 14.3 on x. Against the schematic with its
        wire loads the extracted core loses 0.4 degree at sf, 1.08 V, -40 C.
      - ota_phase_margin extracted; LVS and DRC in signoff/ota.toml.
+   * - V8
+     - The transistor SNDR of 1024 counted cycles with the tone in bin 5
+       took its noise from the four in-band bins 2, 3, 7 and 8. The ideal
+       loop over 61 start states and 21 offsets within 5 mV read 38.3 to
+       60.6 dB against a long-record median of 48.7 dB, so the figure could
+       not resolve the 42 dB limit.
+     - wrong figure
+     - spectrum.sndr_db is now the signal over the in-band integral of the
+       first-order shape c (2 sin(pi f/fs))^2 fitted to the bins from the
+       band edge to fs/8 outside the tone and its harmonics. The same grid
+       reads 47.6 to 51.4 dB. The raw figure is printed beside it as
+       sndr_raw_db, and the run fails when the raw bins exceed the fit by
+       more than 12 dB, which an in-band tone of -40 dBFS does. A leaky loop
+       with A = 10 is not caught and stands as a listed miss.
+     - tests/test_spectrum.py (spread over start states, a known shape, an
+       in-band tone, a leaky loop as an expected failure) and
+       tests/test_post.py; spectrum bench at tt, 1.20 V, 27 C.

@@ -1,0 +1,447 @@
+=====================================================
+flaxsig first-order sigma-delta modulator, datasheet
+=====================================================
+
+1. Description
+==============
+
+flaxsig is a first-order switched-capacitor sigma-delta modulator for the
+baseband ADC of a CDMA receiver, on the IHP SG13G2 1.2 V MOS devices. It
+samples at 64 MHz with an oversampling ratio of 64, so its signal band is
+500 kHz, and it runs from one supply of 1.08 to 1.32 V over -40 to 105 C.
+Full scale is +-0.3 V about mid-rail. The integrator has a gain of one half
+on cap_cmim capacitors and is insensitive to the parasitics of its plates.
+A StrongARM comparator drives an SR latch, and the 1-bit DAC switches the
+sampling capacitor between the two references.
+
+The integrator's amplifier is a two-stage Miller OTA. Its right-half-plane
+zero is cancelled by an NMOS in triode whose gate comes from a diode that
+stands on a replica of the output stage's gate, so Rz follows
+(1/gm6)(CL + Cc)/Cc over process, supply and temperature. The OTA core with
+its bias chain is drawn, and every transistor figure below is simulated
+with that core extracted from its layout.
+
+2. Block diagram
+================
+
+The blocks and their phases are shown below. S1 samples vin on C1 in the
+delayed phase 1 while S3 holds the right plate at vcmi. In phase 2, S2P or
+S2N takes the left plate to a reference chosen by q, and S4 moves the charge
+into Cf.
+
+::
+
+                 S1 p1d                    S3 p1
+ vin   ──────────/ ────┐              ┌────/ ──── vcmi (made in ota)
+                 S2P p2d·q            │
+ vrefp ──────────/ ────┼──── C1 ──────┤
+                 S2N p2d·q_n          │    S4 p2          Cf = 2 C1
+ vrefn ──────────/ ────┘              └────/ ────┬──────┤├──────┐
+                                                 │              │
+                                                 └──(-)         │
+                                                        ota ────┴── vint
+                                           vcmi ────(+)  ibias
+ vint ──(+) comparator, strobe p1 ── s_n, r_n ── sr_latch ── q ── dout
+ vcm  ──(-)
+ clk  ── clock_gen ── p1, p1d, p2, p2d and their complements
+
+3. Pins
+=======
+
+The top cell sdm has the pins below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - one supply of 1.08 to 1.32 V
+   * - clk
+     - input
+     - 64 MHz clock, rail to rail
+   * - ibias
+     - input
+     - 10 uA bias current into the OTA's bias diode
+   * - vin
+     - input
+     - analog input, full scale vcm +- 0.3 V
+   * - vcm
+     - input
+     - mid-rail analog ground, the comparator's threshold
+   * - vrefp, vrefn
+     - input
+     - feedback references, vcm + 0.3 V and vcm - 0.3 V
+   * - dout
+     - output
+     - bitstream, one bit a clock cycle
+
+4. Operating conditions
+=======================
+
+The figures of section 5 hold over the conditions in the table. The five
+locked corners combine them, and the short benches also run at both ends of
+the temperature range at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - Clock
+     -
+     - 64 MHz
+     -
+   * - Bias current
+     -
+     - 10 uA
+     -
+   * - Reference source impedance (bench)
+     -
+     - 50 ohm with 100 pF
+     -
+   * - Input source impedance (bench)
+     -
+     - 100 ohm
+     -
+
+5. Results
+==========
+
+The table gives the worst figure of each row over the corners and
+temperatures that the row names. Every figure comes from run C, one whole
+run of `.ci/run` on a clean clone of commit bce4811, and says whether it is
+a transistor figure with the extracted OTA core or a model figure with the
+parameters that the model bench made at the same corner in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Worst corner
+     - Source
+   * - OTA DC gain into 0.4 pF
+     - 55 dB min
+     - 56.4 dB
+     - ss, 1.08 V, -40 C corner at 105 C
+     - extracted, ota_ac
+   * - OTA DC gain at vcm - 0.3 V and vcm + 0.3 V
+     - 45 dB min
+     - 50.2 dB
+     - ss, 1.08 V, -40 C corner at 105 C
+     - extracted, ota_ac
+   * - OTA unity-gain frequency into 0.4 pF
+     - 200 MHz min
+     - 348 MHz
+     - ss, 1.08 V, 105 C, poly bcs
+     - extracted, ota_ac
+   * - OTA phase margin into 0.4 pF
+     - 60 deg min
+     - 55.6 deg, missed
+     - sf, 1.08 V, -40 C, bcs
+     - extracted, ota_ac
+   * - Zero over output pole
+     - 0.7 to 1.43
+     - 0.73 to 1.72, missed
+     - ss, 1.08 V, 105 C, poly bcs and ff, 1.32 V at -40 C
+     - extracted, ota_ac
+   * - Integrator settling to 1%
+     - 7 ns max
+     - 7.48 ns, missed
+     - ss, 1.08 V, 105 C, poly bcs
+     - extracted OTA, integrator_step
+   * - Input offset sigma, 16 samples a corner
+     - 5 mV max
+     - 1.88 mV
+     - ff, 1.32 V, 105 C
+     - extracted OTA, offset
+   * - Nominal input offset
+     - +-15 mV
+     - -6.5 mV
+     - ff, 1.32 V, 105 C
+     - extracted OTA, offset
+   * - Power at the typical corner
+     - 1.5 mW max
+     - 1.06 mW
+     - tt, 1.20 V, 27 C
+     - extracted OTA, spectrum
+   * - SNDR, -6 dBFS, transistors, 1024 cycles
+     - 42 dB min
+     - 49.3 dB
+     - tt, 1.20 V, 27 C
+     - extracted OTA, spectrum, fitted noise shape
+   * - Ones density at +FS/4, 512 cycles
+     - 0.600 to 0.650
+     - 0.615 to 0.629
+     - ff, 1.32 V, 105 C and ss, 1.08 V, -40 C
+     - extracted OTA, modulator
+   * - SNDR, -6 dBFS, 8192 cycles
+     - 42 dB min
+     - 46.6 dB
+     - tt, 1.20 V, 27 C
+     - model
+   * - SNR, -3 dBFS (stretch)
+     - 50 dB min
+     - 51.4 dB
+     - ff, 1.32 V, 105 C
+     - model
+   * - Model against transistors at +FS/4
+     - 1% FS max
+     - 0.18% FS
+     - ff, 1.32 V, 105 C
+     - model and extracted OTA, model bench
+
+The rows that miss stand in signoff/pending with their figures and reasons,
+and the design notes record what was tried. The ones density and the offset
+are taken as equivalent inputs, from the density and the change of vint over
+the counted cycles.
+
+The transistor SNDR is the signal over the in-band integral of the
+first-order noise shape fitted to the bins from the band edge to fs/8, with
+the raw figure of the in-band bins beside it (50.4 dB, and 2.9 dB under the fit in the in-band bins). The plot below
+compares the transistor record with the model's at the same corner. Its
+levels are power per bin, so the model's longer record reads 9 dB lower in
+its noise.
+
+.. image:: spectrum.png
+   :width: 80%
+
+The model's SNDR moves with its start state and noise seed. At the typical
+corner it reads 46.6 to 48.6 dB (median 47.6 dB) over
+seven start states of vint and five seeds, and it is plotted against the
+input level below, from `make model-sweeps` with the parameters of run C
+(doc/model_sweeps_tt_1p20V_27C.md).
+
+.. image:: sndr_level.png
+   :width: 70%
+
+The slowest integrator step and the offset samples are shown below.
+
+.. image:: integrator_step.png
+   :width: 70%
+
+.. image:: offset_samples.png
+   :width: 70%
+
+6. Amplifier and its zero-tracking bias
+=======================================
+
+The OTA is a cascoded NMOS pair (M1, M2 with M1C, M2C) into a PMOS mirror
+(M3, M4), followed by the PMOS common-source stage M6 with the current
+source M7. Cc (0.33 pF, cap_cmim) closes the Miller loop from out to X
+through M8, an NMOS in triode. The tail M5, M7 and the replica M9 are
+mirrored from the 10 uA diode Mb with one 4/1.8 um finger each, so every
+ratio is a finger count.
+
+The gate of M8 comes from one diode chain. M11 copies M6 at its current
+density, so its drain A sits at the level of X. The NMOS diode M10 stands on
+A, has M8's finger and is fed from vdd by M12. Vgs8 then equals Vgs10, and
+M8 conducts like M10 scaled by its seven fingers, so
+
+.. math::
+
+   R_z \approx \frac{1}{g_{m6}} \cdot \frac{C_L + C_c}{C_c}
+
+follows gm6 over process, supply and temperature. The ota_ac bench fits
+gm6/Cc, C_O/Cc, C_X/Cc and Rz Cc to the node voltages of X, Z and out
+between 100 MHz and 1 GHz and prints the zero over the output pole. The
+OTA's own input common mode vcmi is a replica of the pair's Vgs standing on
+R1, and vcas adds the drop of R2. S3 restores C1's right plate to vcmi.
+The open-loop response at every corner and temperature end follows.
+
+.. image:: ota_bode.png
+   :width: 75%
+
+7. Layout
+=========
+
+The OTA core with its bias chain and the vcmi generator is drawn by a
+klayout.db script (layout/ota.py, `make layout`) from the kit's PCells. The
+pair and its cascodes are placed in ABBA order with dummies at the row ends,
+the PMOS mirror in ABBA order, M8 beside M10 in one orientation, M11 beside
+M6, and every NMOS mirror device is built from the 4/1.8 um finger in one
+row. The cell is 107.3 by 66.2 um and passes the kit's DRC and LVS against
+cells/ota.spice. Magic extracts its wiring capacitance, which every bench
+of the modulator then simulates. The project's own check of LU.b and of
+the wide-metal spacing rules finds no violation.
+
+.. image:: ota_layout.png
+   :width: 90%
+
+8. Model
+========
+
+model/sdm.sv is the modulator in real-number SystemVerilog, one step a
+clock cycle, run in Icarus. At each cycle the comparator decides on vint
+against its offset, moved by half its hysteresis towards the last decision.
+The input sample carries the systematic offset and a Gaussian noise term.
+The integrator then moves towards
+
+.. math::
+
+   v_{target} = \frac{v_{int}\,(1 + 1/A) + k\,(u - d)}{1 + (1 + k)/A}
+
+with k the charge-transfer gain, d the DAC level and A the OTA's gain at
+the present output level. The step settles for the phase-2 width by a slew
+at the measured rate followed by one pole, and vint is clipped at the
+output swing.
+
+The model bench (`model` in signoff/sdm.toml) makes every parameter at its
+own corner from simulations of the transistor blocks in the same run,
+through the corner's models and the extracted OTA core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Simulation
+   * - OTA gain against output level, swing
+     - OTA alone with its servo, AC at 100 Hz from vcm - 0.55 V to vcm +
+       0.55 V in 50 mV steps; the swing ends where the gain falls under 2
+   * - Charge transfer k, slew rate, time constant, phase-2 width
+     - the integrator step bench, read in the model bench's own run; the
+       time constant leaves exactly the error that the transistors leave
+       after the regular phase 2
+   * - Comparator offset and hysteresis
+     - comparator and latch on a 0.125 mV-a-strobe ramp up and down
+   * - Systematic input offset
+     - the whole modulator at zero input, 64 counted cycles
+   * - Noise
+     - .noise of the sampling and integrating phases (section 9)
+
+It then runs the whole modulator on transistors at +FS/4 for 512 counted
+cycles, starts the model from the transistors' vint at the first counted
+strobe, and compares the two as 200 times the difference of their
+equivalent ones densities, which removes the start and end states. The
+model's SNDR is taken from 8192 cycles with a coherent -6 dBFS tone in bin
+19 (148.4 kHz) and a periodic Hann window, so the band holds 64 bins.
+
+The parameters that the model bench printed at the five corners of run C,
+with the model's figures from them, are copied below. k is the
+charge-transfer gain, A the OTA's gain at mid-rail, and the offset the
+systematic input offset of the zero-input run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - k
+     - A at vcm (dB)
+     - tau (ns)
+     - slew (V/us)
+     - offset (mV)
+     - noise (uV)
+     - agreement (% FS)
+     - SNDR (dB)
+     - SNR (dB)
+   * - tt_1p20V_27C
+     - 0.496
+     - 59.3
+     - 1.58
+     - 345
+     - 0.21
+     - 290
+     - 0.026
+     - 46.6
+     - 53.8
+   * - ss_1p08V_m40C
+     - 0.494
+     - 59.7
+     - 1.57
+     - 284
+     - 1.82
+     - 265
+     - 0.036
+     - 47.3
+     - 51.9
+   * - ff_1p32V_105C
+     - 0.497
+     - 58.0
+     - 1.53
+     - 383
+     - -6.48
+     - 327
+     - 0.175
+     - 49.6
+     - 51.4
+   * - ss_1p08V_105C_poly_bcs
+     - 0.489
+     - 56.7
+     - 1.65
+     - 207
+     - 0.76
+     - 308
+     - 0.005
+     - 47.9
+     - 53.4
+   * - sf_1p08V_m40C_bcs
+     - 0.498
+     - 59.5
+     - 1.55
+     - 373
+     - 2.03
+     - 1059
+     - 0.067
+     - 47.6
+     - 53.6
+
+9. Noise estimate
+=================
+
+ngspice's devices are silent in transient analysis, so the model's noise is
+an estimate from .noise, not a simulated noise. The sampling phase is held
+static and the noise across C1 is integrated from 1 kHz to 100 GHz, all of
+which the sampling folds into the band. The integrating phase is held the
+same way and the noise at vint is integrated and referred to the input by
+k. The model adds the root sum of both to every input sample as white
+Gaussian noise with a fixed seed. The estimate leaves out the correlation
+between the two phases and any noise above 100 GHz. In run C it reads 0.26
+to 0.33 mV rms a sample at four corners and 1.06 mV at sf, 1.08 V, -40 C,
+bcs. Over the 64 bins of the band even the largest leaves the noise about
+58 dB under a -6 dBFS tone, so the model's SNDR is set by its quantization
+noise.
+
+10. From a dual +-1.8 V supply to one 1.2 V supply
+===================================================
+
+The published design (Design of 1st Order Switched Capacitor Sigma Delta
+Modulator for CDMA Using Voltage Divider Biasing of OTA, Sections II and
+III, Tables I and II) runs from +-1.8 V. This modulator keeps its
+architecture and its RHP-zero cancellation, and moves to one supply of 1.08
+to 1.32 V as follows.
+
+- Swing and full scale. The published OTA swings 1 V (Table II). At 1.08 V
+  the two-stage OTA keeps its gain only within about +-0.45 V of mid-rail,
+  so full scale is +-0.3 V about mid-rail and the references are vcm +-
+  0.3 V.
+- Integrator gain of one half. The published integrator is C1/Cf z^-1 /
+  (1 - z^-1) (Section III, equation 22). With C1/Cf = 1/2 the integrator
+  moves by at most 0.3 V a cycle and stays inside the swing for inputs up
+  to full scale, and the OTA's largest step is halved, which the settling
+  budget needs at 1.08 V.
+- Input common mode. An NMOS pair at mid-rail leaves its tail under 0.1 V
+  at ss, 1.08 V, -40 C, so the OTA's input common mode vcmi is made on chip
+  from a replica of the pair, about 0.55 V at typical, chosen for the tail's
+  headroom at 1.08 V and -40 C. The comparator keeps mid-rail as its
+  threshold.
+- Bias chain. The published bias divides the supply with a chain of diodes
+  (Section II). With one supply that may move by 10% the bias would move
+  with it, so the chain is fed by a 10 uA current into the diode Mb, and
+  every current of the OTA is a finger count of that diode.
+- Power. The modulator draws 1.06 mW at tt, 1.20 V, 27 C (spectrum
+  bench, run C), with the OTA at about 0.84 mA of supply current, against
+  the 1.5 mW of the published OTA alone at +-1.8 V (Table II).

@@ -44,53 +44,50 @@ Each block is one hand-written SPICE subcircuit in `cells/`. `ota`,
 ## Results
 
 The table gives the worst figure of each row of the specification over the
-corners that the row names, from one whole run of `make test` on a clean
-clone (`signoff run` of signoff/sdm.toml and signoff/ota.toml). Every bench
-simulates the drawn OTA core from its extraction, and the other blocks from
-their schematics. No behavioural model exists yet, so no figure comes from
-the model.
+corners that the row names, from run C, one whole run of `.ci/run` (`make
+test`) on a clean clone of commit bce4811 with an empty HOME. Every bench
+simulates the drawn OTA core from its extraction and the other blocks from
+their schematics. "Extracted" marks a transistor figure with the drawn core,
+"model" a figure of the behavioural model with the parameters that the
+model bench made at that corner in the same run.
 
-Two whole runs were made on clean clones. Run A (commit 17ddb5a) has the
-simulator settings of this commit, with every node shunted by 1 Tohm. Run B
-(commit 5264315) shunted every node by 1 Gohm, which moved the integrator
-step (design note 4.7), so that setting was undone. "Extracted" marks a
-figure with the drawn OTA core, "schematic" one from the schematics alone.
-
-| Row | Limit | Worst | At | Source and run |
+| Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| OTA DC gain into 0.4 pF | 55 dB min | 56.4 dB | ss, 1.08 V, 105 C | extracted, ota_ac, run B |
-| OTA unity-gain bandwidth into 0.4 pF | 200 MHz min | 348 MHz | ss, 1.08 V, 105 C, poly bcs | extracted, ota_ac, run B |
-| OTA phase margin into 0.4 pF | 60 deg min | 55.6 deg (missed) | sf, 1.08 V, -40 C, bcs | extracted, ota_ac, runs A and B |
-| Integrator settling to 1% | 7 ns max | 7.48 ns (missed) | ss, 1.08 V, 105 C, poly bcs | extracted OTA, integrator_step, run A |
-| Input offset sigma, 16 samples | 5 mV max | not measured | | three samples stop (run A); 1.67 to 1.94 mV in run B with two stops at ss |
-| Power at typical | 1.5 mW max | 1.06 mW | tt, 1.20 V, 27 C | extracted OTA, spectrum, run B |
-| SNDR, -6 dBFS, 500 kHz band, transistors | 42 dB min | 46.7 dB | tt, 1.20 V, 27 C | extracted OTA, spectrum, 1024 counted cycles, run B |
-| Ones density at +FS/4, 512 cycles | 0.600 to 0.650 | 0.615 to 0.627 at three corners | ff, tt, ss poly bcs | extracted OTA, modulator, run A; two runs stop |
-| SNDR, -6 dBFS, from the model | 42 dB min | not built | | |
-| SNR, -3 dBFS, from the model (stretch) | 50 dB min | not built | | |
-| Model against transistors | 1% FS max | not built | | |
+| OTA DC gain into 0.4 pF | 55 dB min | 56.4 dB | ss, 1.08 V, 105 C | extracted, ota_ac |
+| OTA unity-gain bandwidth into 0.4 pF | 200 MHz min | 348 MHz | ss, 1.08 V, 105 C, poly bcs | extracted, ota_ac |
+| OTA phase margin into 0.4 pF | 60 deg min | 55.6 deg (missed) | sf, 1.08 V, -40 C, bcs | extracted, ota_ac |
+| Integrator settling to 1% | 7 ns max | 7.48 ns (missed) | ss, 1.08 V, 105 C, poly bcs | extracted OTA, integrator_step |
+| Input offset sigma, 16 samples | 5 mV max | 1.88 mV | ff, 1.32 V, 105 C | extracted OTA, offset, 48 samples at three corners |
+| Power at typical | 1.5 mW max | 1.06 mW | tt, 1.20 V, 27 C | extracted OTA, spectrum |
+| SNDR, -6 dBFS, 500 kHz band, transistors | 42 dB min | 49.3 dB (raw in-band bins 50.4 dB) | tt, 1.20 V, 27 C | extracted OTA, spectrum, 1024 counted cycles, fitted noise shape |
+| Ones density at +FS/4, 512 cycles | 0.600 to 0.650 | 0.615 to 0.629 | ff, 1.32 V, 105 C and ss, 1.08 V, -40 C | extracted OTA, modulator, all five corners |
+| SNDR, -6 dBFS, from the model | 42 dB min | 46.6 dB, 46.6 to 49.6 over the corners | tt, 1.20 V, 27 C | model |
+| SNR, -3 dBFS, from the model (stretch) | 50 dB min | 51.4 dB | ff, 1.32 V, 105 C | model |
+| Model against transistors, +FS/4, 512 cycles | 1% FS max | 0.18% FS | ff, 1.32 V, 105 C | model and extracted OTA, model bench |
 
 The drawn core passes DRC and LVS, and the project's own check of LU.b and
-the wide-metal spacing finds no violation. The nominal input offset is
-within -5.4 to +3.3 mV at the five corners (run B).
+the wide-metal spacing finds no violation. The datasheet (doc/datasheet.rst)
+has the other figures, the model's spread over start states and its long
+records.
 
 The locked limits have five corners, and the rows that take little time run
-at -40, 27 and 105 C at each of them. The phase margin, the integrator step
-and the offset spread do not meet the specification at every corner yet.
-Those rows, the rows of the project's own that miss, and the parts not built
-yet are listed with their figures and reasons in `signoff/pending`. The
-crossings of every process corner, both supply ends, both temperature ends
-and both passive corners are tabled in `doc/crossings_before.md` (first
-cut, schematic) and `doc/crossings_after.md` (extracted core), and the
-design notes and the review record keep what was tried.
+at -40, 27 and 105 C at each of them. The phase margin and the integrator
+step do not meet the specification at every corner. Those rows, the rows of
+the project's own that miss, and the parts not built yet are listed with
+their figures and reasons in `signoff/pending`. The crossings of every
+process corner, both supply ends, both temperature ends and both passive
+corners are tabled in `doc/crossings_before.md` (first cut, schematic) and
+`doc/crossings_after.md` (extracted core), and the design notes and the
+review record keep what was tried.
 
 ## Tools
 
 The project needs these tools on the machine, as the chip image provides
 them: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the
 kit's PCells, Magic and Netgen (which `signoff` runs for DRC, LVS and
-extraction), Python 3.11 with the klayout module, GNU make and the sign-off
-command `signoff`. `signoff` is the project's sign-off:
+extraction), Icarus Verilog 13 (iverilog and vvp) for the behavioural model,
+Python 3.11 with the klayout module, GNU make and the sign-off command
+`signoff`. `signoff` is the project's sign-off:
 it runs the benches of `signoff/sdm.toml` at every corner and holds each
 figure to the specification, and checks the drawn OTA core of
 `signoff/ota.toml` for DRC, LVS and its extracted phase margin. Only a run whose last line is `SIGNOFF PASS` is
@@ -106,6 +103,8 @@ make layout     # draws the OTA core into build/layout/ota.gds
 make picture    # renders doc/ota_layout.png from the layout
 make crossings  # short benches at the 40 crossings of the ranges, tables in doc/
 make low-input  # the modulator at -0.75 FS, a run too long for CI
+make model-sweeps CORNER=tt_1p20V_27C  # model bench at one corner, then long model records
+make plots SPEC=build/signoff/sdm/spec RUN="name of the run"  # datasheet plots in doc/
 ```
 
 `make` prints the ones density at +FS/4, the SNDR of a -6 dBFS tone and the
@@ -118,8 +117,9 @@ power. `make test` is the command that continuous integration runs.
 | `cells/` | one SPICE subcircuit a block |
 | `layout/` | klayout.db script of the OTA core and its picture |
 | `crossings/` | configurations run at every crossing of the ranges, outside CI |
-| `benches/` | ngspice decks, one a figure group |
-| `flaxsig/` | measurement code (records, settling, bitstream, spectrum, compensation zero and pole), the layout rule script and the post scripts of the benches |
+| `benches/` | ngspice decks, one a figure group; `benches/model/` holds the block decks of the model bench |
+| `model/` | real-number SystemVerilog model of the modulator and its file-driven testbench |
+| `flaxsig/` | measurement code (records, settling, bitstream, spectrum, compensation zero and pole), the layout rule script, the post scripts of the benches, the model runner, the model bench and the plot script |
 | `tests/` | pytest of the measurement code and the layout rule script; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review record and design notes |
+| `doc/` | datasheet, design review record, design notes and generated tables |
