@@ -4,7 +4,8 @@ spectrum: SNDR of the whole modulator for a -6 dBFS tone, and its power
 * ============================================================================
 * The first 16 cycles after the ramp are not counted. The post script takes
 * the spectrum of the next 1024 decisions, which hold exactly five periods of
-* the tone (bin 5). The tolerances follow the design notes, sections 2.3
+* the tone (bin 5). A longer record sets cycles from its configuration
+* (crossings/long_spectrum.toml). The tolerances follow the design notes, sections 2.3
 * and 4.7 (run time and time-step stops).
 
 .option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=20 rshunt=1e12
@@ -14,7 +15,6 @@ spectrum: SNDR of the whole modulator for a -6 dBFS tone, and its power
 .param period = 15.625n
 .param t0     = 150n
 .param cycles = 1041
-.param tend   = {t0 + cycles*period + 1n}
 
 .include benches/supplies.inc
 
@@ -39,7 +39,7 @@ CDO    dout   0      20f
 + v(vcm_s) i(vcm)
 * The 50 ps step ceiling resolves the comparator's regeneration. With 200 ps
 * the solver stepped across its onset and stopped (design notes, 4.7).
-.tran 100p {tend} 0 50p uic
+.tran 100p {t0 + cycles*period + 1n} 0 50p uic
 
 .control
 set num_threads=1

@@ -399,6 +399,46 @@ systematic input offset of the zero-input run.
      - 47.6
      - 53.6
 
+M6 leaves saturation first when hot at low supply, so the model was also
+run once at slow and at fast transistors at 1.08 V and 105 C with typical
+passives (`make model-hot`, which writes doc/model_hot.md; its runs
+simulate the extracted OTA core, although signoff's table reads "on the
+schematic" for a configuration without drawn checks). The swing where the
+OTA's gain stays at 2 or more ends at vcm + 0.45 V at ss and vcm + 0.5 V at
+ff, and at vcm - 0.5 V at both, in a sweep that reaches 0.55 V either side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR, -6 dBFS (dB)
+     - SNR, -3 dBFS (dB)
+     - agreement (% FS)
+     - A at vcm (dB)
+     - slew (V/us)
+   * - ss, 1.08 V, 105 C
+     - 47.7
+     - 54.0
+     - 0.016
+     - 56.7
+     - 218
+   * - ff, 1.08 V, 105 C
+     - 47.0
+     - 53.3
+     - 0.006
+     - 56.3
+     - 317
+
+The agreement row is what catches a sampling error that the model does not
+carry. With the input switch S1 on the early phase and the right-plate
+switch S3 on the delayed one (the planted fault of signoff/model_fault.toml),
+the input switch's channel charge stays on C1. In one run of the model
+bench at tt, 1.20 V, 27 C with that slip the zero-input offset became
+-21.0 mV, which the model takes in, but the input-dependent part of the
+charge is a gain error that it does not carry: the transistors' density at
++FS/4 was 0.6019 against the model's 0.5900, 2.39% FS against the limit of
+1% FS, while the model's SNDR stayed at 49.0 dB.
+
 9. Noise estimate
 =================
 

@@ -585,9 +585,28 @@ figure.
   0.1 mV, so the settling law had no solution and the bench stopped.
 
 A first-order loop takes an input and its own DAC through the same C1, so
-a linear error of the sampling path cancels in the ones density, and the
-model's SNDR moves only with the swing, a gain under about 10, or slewing
-that truncates the largest step. Those live in the drawn OTA core.
+an error that mixes the input with the references (incomplete sampling, a
+divider in phase 2) cancels in the ones density, and the model's SNDR moves
+only with the swing, a gain under about 10, or slewing that truncates the
+largest step. Those live in the drawn OTA core.
+
+An error that scales the input alone does not cancel. The third slip puts
+the input switch S1 on the early phase p1 and the right-plate switch S3 on
+the delayed phase p1d, the two phases swapped, so that S1 opens first and
+leaves its channel charge, which falls as the input rises, on C1: bottom-plate
+sampling is lost. One run of the model bench at tt, 1.20 V, 27 C with the
+slip read an offset of -21.0 mV at zero input (0.2 mV without it), which the
+model takes in, and a transistor density of 0.6019 at +FS/4 against the
+model's 0.5900, that is 2.39% FS against the limit of 1% FS; the model's
+SNDR stayed at 49.0 dB. This slip is kept as the planted fault of the model
+(tests/faults/sampling_phases_swapped.patch).
+
+A fault reruns its row at every corner of its configuration, and the model
+bench takes about 20 minutes of one core at each corner, so a fault in
+signoff/sdm.toml would have added about half an hour to every CI run after
+the main run. The fault therefore stands in signoff/model_fault.toml, which
+holds the model bench at the typical corner alone with the same limit, and
+`make signoff` runs that configuration on one core beside the others.
 
 5.3 Run time of the whole sign-off
 ----------------------------------
@@ -599,6 +618,41 @@ spectrum run alone took 2344 s of analysis time, each modulator run 1160 to
 bench repeats the 512-cycle transistor run at each corner, because a bench
 shares no results, and so doubles the modulator's share. The CI aim of 30
 minutes is missed by that much, and no record was shortened to meet it.
+
+The cost is in the devices: the extracted core has one PSP instance a
+finger (about 150, against 21 instances with fingers on the schematic), and
+a run spends about 3 ms a time step on them. Copies of the decks were timed
+with other solver settings, up to eight at a time:
+
+.. list-table:: Solver settings against run time
+   :header-rows: 1
+
+   * - Setting
+     - Deck
+     - Result
+   * - KLU in place of Sparse 1.3
+     - offset, tt, sample 1, 81 cycles
+     - 126 s against 126 s
+   * - 100 ps step ceiling in place of 50 ps
+     - the same
+     - 103 s against 126 s, 30% fewer points
+   * - 200 ps ceiling
+     - modulator, sf, 1.08 V, -40 C, bcs, 300 cycles
+     - stopped at 3.40 us ("timestep too small", note 4.7)
+   * - 200 ps ceiling, trtol = 7
+     - the same
+     - 588 s against 545 s with the signed-off settings
+   * - 200 ps ceiling, and breakpoints every 100 ps from 0.6 to 4.2 ns after
+       each clock edge, over the strobe and the regeneration
+     - the same, and ss, 1.08 V, -40 C, wcs
+     - 466 and 482 s, both ran through
+   * - 49 in place of 81 cycles (32 counted)
+     - offset, tt, 16 samples
+     - about 97 s against 133 s a sample, offsets within 0.14 mV
+
+None was adopted: the gains are 14 to 27% of a bench, each needs its own
+check over every corner and sample, and none brings the whole run near 30
+minutes. KLU also breaks .noise (kit notes).
 
 5.4 Bench traps of the model decks
 ----------------------------------

@@ -104,7 +104,10 @@ corners of the specification, and the short ones also at -40, 27 and 105 C.
      - erodes margin
      - Vdsat6 is held at or under 0.2 V at ss, 105 C.
      - ota_ac: m6_vdsat row and DC gain at vcm - 0.3 V and vcm + 0.3 V at
-       nine points. The model's gain against output level is not built yet.
+       nine points. The model bench takes the OTA's gain against output
+       level from AC runs at 100 Hz across the swing at each corner, and `make model-hot` ran the
+       model once at ss and ff, 1.08 V, 105 C (doc/model_hot.md: SNDR 47.0
+       and 47.7 dB, swing to vcm + 0.45 V at ss).
    * - R10
      - A minimum-length StrongARM pair barely conducts at vcm at ss, -40 C.
      - erodes margin

@@ -299,6 +299,8 @@ def main():
     show("t_settle_ns", 1e9 * step["t_settle"])
     show("settle_error_pct", 100 * step["error"])
     show("transfer_gain", step["gain"])
+    show("swing_low_v", vint_min)
+    show("swing_high_v", vint_max)
     show("gain_mid_db", 20 * math.log10(min(gain_table, key=lambda row: abs(row[0]))[1]))
     show("density_transistor", density_transistor)
     show("density_model", density_model)

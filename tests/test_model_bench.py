@@ -3,15 +3,17 @@
 # ============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from flaxsig.model_bench import (comparator_threshold, effective_tau, noise_rms, printed,
+from flaxsig.model_bench import (COUNTED, DC_INPUT, FIRST, OFFSET_RUN, comparator_threshold, effective_tau, noise_rms, printed,
                                  settling_error, step_parameters, swing_limits, ota_gain_table)
 
 VDD    = 1.2
 PERIOD = 15.625e-9
+ROOT   = Path(__file__).resolve().parent.parent
 
 
 # ----------------------------------------------------------------------------
@@ -189,3 +191,43 @@ def test_printed_figure():
     for text in ("", "noise_sample_v = \n", "noise_sample_v = 1\nnoise_sample_v = 2\n"):
         with pytest.raises(ValueError):
             printed(text, "noise_sample_v")
+
+
+# ----------------------------------------------------------------------------
+# Decks that the bench runs
+# ----------------------------------------------------------------------------
+
+SCALE = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def deck_param(path, name):
+    """The value of a plain numeric .param of a deck, with its scale letter."""
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0] == ".param" and fields[1] == name and fields[2] == "=":
+            value = fields[3]
+            if value[-1] in SCALE:
+                return float(value[:-1]) * SCALE[value[-1]]
+            return float(value)
+    raise ValueError(f"no .param {name} in {path}")
+
+
+def test_transistor_deck_runs_at_the_model_input():
+    assert deck_param(ROOT / "benches/modulator.sp", "vin_dc") == pytest.approx(DC_INPUT, abs=1e-12)
+
+
+def test_decks_hold_the_counted_cycles():
+    # a strobe follows each clock edge from t0 on; the bench reads the
+    # strobes after FIRST, one more than it counts
+    for deck, counted in (("benches/modulator.sp", COUNTED), ("benches/offset.sp", OFFSET_RUN)):
+        t0 = deck_param(ROOT / deck, "t0")
+        cycles = deck_param(ROOT / deck, "cycles")
+        after_first = cycles - math.ceil((FIRST - t0) / PERIOD)
+        assert after_first >= counted + 1, deck
+
+
+def test_missing_parameter_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(".param cycles = 10\n")
+    with pytest.raises(ValueError):
+        deck_param(deck, "vin_dc")

@@ -66,7 +66,13 @@ model bench made at that corner in the same run.
 | Model against transistors, +FS/4, 512 cycles | 1% FS max | 0.18% FS | ff, 1.32 V, 105 C | model and extracted OTA, model bench |
 
 The drawn core passes DRC and LVS, and the project's own check of LU.b and
-the wide-metal spacing finds no violation. The datasheet (doc/datasheet.rst)
+the wide-metal spacing finds no violation. Three planted faults, each a
+patch in `tests/faults/` that signoff applies to a copy, are caught: a
+Via1 left out of the layout (LVS of `signoff/ota.toml`), the clock NOR held
+off by p2 in place of p2d (nonoverlap_21 of `signoff/sdm.toml`), and the
+input switch S1 and the right-plate switch S3 on swapped phases (the model
+against the transistors, 2.39% FS, in `signoff/model_fault.toml`, which
+holds the model bench at the typical corner and runs beside the others). The datasheet (doc/datasheet.rst)
 has the other figures, the model's spread over start states and its long
 records.
 
@@ -104,6 +110,7 @@ make picture    # renders doc/ota_layout.png from the layout
 make crossings  # short benches at the 40 crossings of the ranges, tables in doc/
 make low-input  # the modulator at -0.75 FS, a run too long for CI
 make model-sweeps CORNER=tt_1p20V_27C  # model bench at one corner, then long model records
+make model-hot  # the model at ss and ff, 1.08 V, 105 C, tabled in doc/model_hot.md
 make plots SPEC=build/signoff/sdm/spec RUN="name of the run"  # datasheet plots in doc/
 ```
 
@@ -121,5 +128,5 @@ power. `make test` is the command that continuous integration runs.
 | `model/` | real-number SystemVerilog model of the modulator and its file-driven testbench |
 | `flaxsig/` | measurement code (records, settling, bitstream, spectrum, compensation zero and pole), the layout rule script, the post scripts of the benches, the model runner, the model bench and the plot script |
 | `tests/` | pytest of the measurement code and the layout rule script; `tests/faults/` holds the planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the modulator, the drawn OTA core, the model's planted fault), the locked limits and the pending list |
 | `doc/` | datasheet, design review record, design notes and generated tables |
