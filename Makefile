@@ -82,11 +82,13 @@ crossings: setup layout
 # frequency, and the spread over start states and seeds
 CORNER ?= $(TYPICAL)
 MODEL_RUN = build/signoff/sdm.sim.model/spec/model/$(CORNER)
+SWEEP_SOURCE ?= the run of signoff sim signoff/sdm.toml model at $(CORNER)
 
 model-sweeps: setup layout
 	$(SIGNOFF) sim signoff/sdm.toml model --corner $(CORNER)
 	$(PYTHON) -m flaxsig.model_sweeps $(MODEL_RUN)/model_params.txt \
-		doc/model_sweeps_$(CORNER).md build/model_sweeps/$(CORNER)
+		doc/model_sweeps_$(CORNER).md build/model_sweeps/$(CORNER) \
+		"$(SWEEP_SOURCE)"
 
 # $(call record,NAME,JOBS,BENCH,LOGS,LABEL) runs crossings/NAME.toml outside
 # CI and writes its table, with the figures that LOGS of each BENCH run

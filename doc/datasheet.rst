@@ -121,8 +121,8 @@ the temperature range at each corner.
 ==========
 
 The table gives the worst figure of each row over the corners and
-temperatures that the row names. Every figure comes from run C, one whole
-run of `.ci/run` on a clean clone of commit bce4811, and says whether it is
+temperatures that the row names. Every figure comes from run E, one whole
+run of `.ci/run` on a clean clone of commit c00611c, and says whether it is
 a transistor figure with the extracted OTA core or a model figure with the
 parameters that the model bench made at the same corner in that run.
 
@@ -220,10 +220,16 @@ its noise.
 .. image:: spectrum.png
    :width: 80%
 
+A record twice as long, 2048 counted cycles with the same tone in bin 10,
+was run once at the typical corner by `make long-spectrum` (doc/long_spectrum.md,
+extracted OTA core, on the sources of commit c00611c): 48.9 dB from the
+fitted shape and 47.6 dB from its 16 in-band bins, 1.3 dB under the fit.
+It took 3419 s of analysis time, which is why CI runs the 1024-cycle record.
+
 The model's SNDR moves with its start state and noise seed. At the typical
 corner it reads 46.6 to 48.6 dB (median 47.6 dB) over
 seven start states of vint and five seeds, and it is plotted against the
-input level below, from `make model-sweeps` with the parameters of run C
+input level below, from `make model-sweeps` with the parameters of run E
 (doc/model_sweeps_tt_1p20V_27C.md).
 
 .. image:: sndr_level.png
@@ -330,7 +336,7 @@ equivalent ones densities, which removes the start and end states. The
 model's SNDR is taken from 8192 cycles with a coherent -6 dBFS tone in bin
 19 (148.4 kHz) and a periodic Hann window, so the band holds 64 bins.
 
-The parameters that the model bench printed at the five corners of run C,
+The parameters that the model bench printed at the five corners of run E,
 with the model's figures from them, are copied below. k is the
 charge-transfer gain, A the OTA's gain at mid-rail, and the offset the
 systematic input offset of the zero-input run.
@@ -449,7 +455,7 @@ which the sampling folds into the band. The integrating phase is held the
 same way and the noise at vint is integrated and referred to the input by
 k. The model adds the root sum of both to every input sample as white
 Gaussian noise with a fixed seed. The estimate leaves out the correlation
-between the two phases and any noise above 100 GHz. In run C it reads 0.26
+between the two phases and any noise above 100 GHz. In run E it reads 0.26
 to 0.33 mV rms a sample at four corners and 1.06 mV at sf, 1.08 V, -40 C,
 bcs. Over the 64 bins of the band even the largest leaves the noise about
 58 dB under a -6 dBFS tone, so the model's SNDR is set by its quantization
@@ -483,5 +489,5 @@ to 1.32 V as follows.
   with it, so the chain is fed by a 10 uA current into the diode Mb, and
   every current of the OTA is a finger count of that diode.
 - Power. The modulator draws 1.06 mW at tt, 1.20 V, 27 C (spectrum
-  bench, run C), with the OTA at about 0.84 mA of supply current, against
+  bench, run E), with the OTA at about 0.84 mA of supply current, against
   the 1.5 mW of the published OTA alone at +-1.8 V (Table II).

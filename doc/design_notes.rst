@@ -611,13 +611,19 @@ holds the model bench at the typical corner alone with the same limit, and
 5.3 Run time of the whole sign-off
 ----------------------------------
 
-Run C (`.ci/run` on a clean clone of commit bce4811) took about 70 minutes
-on 8 cores, of which the spec check of signoff/sdm.toml took 3951 s. The
-spectrum run alone took 2344 s of analysis time, each modulator run 1160 to
-1262 s, and each mismatch sample of the offset bench up to 235 s. The model
-bench repeats the 512-cycle transistor run at each corner, because a bench
-shares no results, and so doubles the modulator's share. The CI aim of 30
-minutes is missed by that much, and no record was shortened to meet it.
+Run E (`.ci/run` on a clean clone of commit c00611c, with an empty HOME)
+took 3530 s, 59 minutes, on 8 cores, while one core also ran `make
+long-spectrum`. The spec check of signoff/sdm.toml took 3415 s, and
+signoff/model_fault.toml ran on one core beside it (1181 s for its spec
+check and 1220 s for its fault). The spectrum run alone took 2053 s of
+analysis time, each modulator run 915 to 962 s, each 512-cycle transistor
+run of the model bench 969 to 1038 s, and each mismatch sample of the
+offset bench 137 to 261 s. The model bench repeats the 512-cycle transistor
+run at each corner, because a bench shares no results, and so doubles the
+modulator's share. The CI aim of 30 minutes is missed by that much, and no
+record was shortened to meet it. An earlier whole run on the same circuits
+and benches, before the model's fault had a configuration of its own, took
+about 70 minutes on another machine of the same size.
 
 The cost is in the devices: the extracted core has one PSP instance a
 finger (about 150, against 21 instances with fingers on the schematic), and
@@ -665,6 +671,6 @@ minutes. KLU also breaks .noise (kit notes).
   aborted the sweep with "ac input not found". Vin now has ac 1.
 - The gain deck takes each level's operating point afresh after its supply
   ramp and does not check it against a ramped state, as ota_ac does with
-  startup_mv. At the five corners of run C the gain at mid-rail agreed with
+  startup_mv. At the five corners of run E the gain at mid-rail agreed with
   ota_ac's DC gain at the same temperature within 0.01 dB, but the check
   itself is not built.

@@ -299,4 +299,6 @@ the drawn OTA core, "schematic" one on the netlist with estimated wire loads.
        with A = 10 is not caught and stands as a listed miss.
      - tests/test_spectrum.py (spread over start states, a known shape, an
        in-band tone, a leaky loop as an expected failure) and
-       tests/test_post.py; spectrum bench at tt, 1.20 V, 27 C.
+       tests/test_post.py; spectrum bench at tt, 1.20 V, 27 C; `make
+       long-spectrum`, 2048 counted cycles at tt (doc/long_spectrum.md:
+       48.9 dB fitted, 47.6 dB from the 16 in-band bins).

@@ -44,8 +44,8 @@ Each block is one hand-written SPICE subcircuit in `cells/`. `ota`,
 ## Results
 
 The table gives the worst figure of each row of the specification over the
-corners that the row names, from run C, one whole run of `.ci/run` (`make
-test`) on a clean clone of commit bce4811 with an empty HOME. Every bench
+corners that the row names, from run E, one whole run of `.ci/run` (`make
+test`) on a clean clone of commit c00611c with an empty HOME. Every bench
 simulates the drawn OTA core from its extraction and the other blocks from
 their schematics. "Extracted" marks a transistor figure with the drawn core,
 "model" a figure of the behavioural model with the parameters that the
@@ -60,6 +60,7 @@ model bench made at that corner in the same run.
 | Input offset sigma, 16 samples | 5 mV max | 1.88 mV | ff, 1.32 V, 105 C | extracted OTA, offset, 48 samples at three corners |
 | Power at typical | 1.5 mW max | 1.06 mW | tt, 1.20 V, 27 C | extracted OTA, spectrum |
 | SNDR, -6 dBFS, 500 kHz band, transistors | 42 dB min | 49.3 dB (raw in-band bins 50.4 dB) | tt, 1.20 V, 27 C | extracted OTA, spectrum, 1024 counted cycles, fitted noise shape |
+| SNDR, -6 dBFS, transistors, 2048 cycles, run once | 42 dB min | 48.9 dB (raw in-band bins 47.6 dB) | tt, 1.20 V, 27 C | extracted OTA, `make long-spectrum` on the sources of commit c00611c (doc/long_spectrum.md), not in CI |
 | Ones density at +FS/4, 512 cycles | 0.600 to 0.650 | 0.615 to 0.629 | ff, 1.32 V, 105 C and ss, 1.08 V, -40 C | extracted OTA, modulator, all five corners |
 | SNDR, -6 dBFS, from the model | 42 dB min | 46.6 dB, 46.6 to 49.6 over the corners | tt, 1.20 V, 27 C | model |
 | SNR, -3 dBFS, from the model (stretch) | 50 dB min | 51.4 dB | ff, 1.32 V, 105 C | model |
@@ -111,6 +112,7 @@ make crossings  # short benches at the 40 crossings of the ranges, tables in doc
 make low-input  # the modulator at -0.75 FS, a run too long for CI
 make model-sweeps CORNER=tt_1p20V_27C  # model bench at one corner, then long model records
 make model-hot  # the model at ss and ff, 1.08 V, 105 C, tabled in doc/model_hot.md
+make long-spectrum  # the transistor spectrum over 2048 counted cycles at tt, tabled in doc/long_spectrum.md
 make plots SPEC=build/signoff/sdm/spec RUN="name of the run"  # datasheet plots in doc/
 ```
 
