@@ -623,7 +623,10 @@ run at each corner, because a bench shares no results, and so doubles the
 modulator's share. The CI aim of 30 minutes is missed by that much, and no
 record was shortened to meet it. An earlier whole run on the same circuits
 and benches, before the model's fault had a configuration of its own, took
-about 70 minutes on another machine of the same size.
+about 70 minutes on another machine of the same size. Run F, the same on a clean clone of
+commit 964f4e0 (documents and plots changed, circuits and benches not),
+took 2972 s, 50 minutes, with nothing else on the machine, and gave the
+same figures.
 
 The cost is in the devices: the extracted core has one PSP instance a
 finger (about 150, against 21 instances with fingers on the schematic), and
