@@ -438,12 +438,13 @@ ff, and at vcm - 0.5 V at both, in a sweep that reaches 0.55 V either side.
 The agreement row is what catches a sampling error that the model does not
 carry. With the input switch S1 on the early phase and the right-plate
 switch S3 on the delayed one (the planted fault of signoff/model_fault.toml),
-the input switch's channel charge stays on C1. In one run of the model
+the input switch's channel charge stays on C1. In a trial run of the model
 bench at tt, 1.20 V, 27 C with that slip the zero-input offset became
 -21.0 mV, which the model takes in, but the input-dependent part of the
 charge is a gain error that it does not carry: the transistors' density at
 +FS/4 was 0.6019 against the model's 0.5900, 2.39% FS against the limit of
-1% FS, while the model's SNDR stayed at 49.0 dB.
+1% FS, while the model's SNDR stayed at 49.0 dB. The fault run of run E read
+the same 2.39% FS.
 
 9. Noise estimate
 =================

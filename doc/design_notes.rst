@@ -676,4 +676,10 @@ minutes. KLU also breaks .noise (kit notes).
   ramp and does not check it against a ramped state, as ota_ac does with
   startup_mv. At the five corners of run E the gain at mid-rail agreed with
   ota_ac's DC gain at the same temperature within 0.01 dB, but the check
-  itself is not built.
+  itself is not built. The noise deck starts from an operating point too,
+  with no supply ramp, and its state is not checked either; both stand in
+  signoff/pending as model_op_check.
+- signoff refused a row's `at = {cycles = [...]}` for a deck that used
+  cycles only inside another .param line ("the deck ... never uses
+  {cycles}"). spectrum.sp now takes cycles in its .tran line, which moved
+  no figure: run E read 49.3 dB, as the run on the earlier sources did.

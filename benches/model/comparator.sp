@@ -20,6 +20,8 @@ ccm    inn   0     100p
 * ramp up and down about vcm
 vramp  ipsrc cmsrc pwl(0 {-span} {first} {-span} {first + 48*period} {span}
 +                      {first + 96*period} {-span})
+* vint's source as in the comparator bench: 100 ohm and the 0.4 pF that the
+* amplifier's output is specified into
 rinp   ipsrc inp   100
 cinp   inp   0     400f
 

@@ -15,6 +15,8 @@ XOTA   vdd 0 ibias vcmi inn out vcmi ota
 XSC    vdd 0 vin vcmi vrefp vrefn inn out q p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n sc_branch
 Esrv   fb    0     vol='v(vcmi) + v(out) - v(vcm)'
 Lsrv   fb    inn   1meg
+* about 20 fF: the comparator's input pair and kickback dummies on vint and
+* the vint wire, the load that out sees besides Cf in the modulator
 CL     out   0     20f
 
 * input through the bench source impedance

@@ -72,7 +72,7 @@ patch in `tests/faults/` that signoff applies to a copy, are caught: a
 Via1 left out of the layout (LVS of `signoff/ota.toml`), the clock NOR held
 off by p2 in place of p2d (nonoverlap_21 of `signoff/sdm.toml`), and the
 input switch S1 and the right-plate switch S3 on swapped phases (the model
-against the transistors, 2.39% FS, in `signoff/model_fault.toml`, which
+against the transistors, 2.39% FS in run E, in `signoff/model_fault.toml`, which
 holds the model bench at the typical corner and runs beside the others). The datasheet (doc/datasheet.rst)
 has the other figures, the model's spread over start states and its long
 records.
