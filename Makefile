@@ -14,10 +14,10 @@ LABEL   ?= after
 # KLayout registers the kit's PCells (library SG13_dev) from this path
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test pytest signoff layout picture crossings low-input model-sweeps model-hot long-spectrum plots clean
+.PHONY: all setup test pytest signoff layout pex picture crossings low-input model-sweeps model-hot long-spectrum plots clean
 
 # Main job: the whole modulator at the typical corner
-all: setup
+all: setup layout pex
 	$(SIGNOFF) sim signoff/sdm.toml modulator spectrum --corner $(TYPICAL)
 
 setup:
@@ -36,7 +36,7 @@ BESIDE := signoff/model_fault.toml
 CORES  ?= $(shell nproc)
 REST   := $(shell expr $(CORES) - 1 \| 1)
 
-signoff: setup layout
+signoff: setup layout pex
 	@mkdir -p build; \
 	$(SIGNOFF) run $(BESIDE) -j 1 > build/model_fault.log 2>&1 & beside=$$!; \
 	status=0; \
@@ -55,19 +55,28 @@ layout: build/layout/ota.gds
 build/layout/ota.gds: layout/ota.py
 	$(KLAYOUT) -zz -r layout/ota.py -rd out=$@
 
+# The extraction that every bench simulates: Magic's netlist, with pex set
+# empty so that signoff writes it, and its parallel fingers merged into one
+# device each, named after the schematic
+pex: build/layout/ota_pex.spice
+
+build/layout/ota_pex.spice: build/layout/ota.gds cells/ota.spice flaxsig/merge_fingers.py
+	$(SIGNOFF) extract signoff/ota.toml -D pex= ota
+	$(PYTHON) -m flaxsig.merge_fingers build/extracted/ota.spice cells/ota.spice $@
+
 picture: doc/ota_layout.png
 
 doc/ota_layout.png: build/layout/ota.gds layout/picture.py
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 # Whole modulator at -0.75 FS, a run too long for CI
-low-input: setup layout
+low-input: setup layout pex
 	$(SIGNOFF) sim signoff/sdm.toml modulator --corner $(TYPICAL) --at vin_dc=-0.225
 
 # Short benches and headroom at every crossing of the ranges, tabled in doc/
 # signoff exits 1 when a row misses, and the table is still wanted then. Any
 # other exit, or a missing table, stops the target.
-crossings: setup layout
+crossings: setup layout pex
 	@set -e; for config in crossings headroom; do \
 		table=build/signoff/$$config/spec/table.md; \
 		rm -f $$table; \
@@ -84,7 +93,7 @@ CORNER ?= $(TYPICAL)
 MODEL_RUN = build/signoff/sdm.sim.model/spec/model/$(CORNER)
 SWEEP_SOURCE ?= the run of signoff sim signoff/sdm.toml model at $(CORNER)
 
-model-sweeps: setup layout
+model-sweeps: setup layout pex
 	$(SIGNOFF) sim signoff/sdm.toml model --corner $(CORNER)
 	$(PYTHON) -m flaxsig.model_sweeps $(MODEL_RUN)/model_params.txt \
 		doc/model_sweeps_$(CORNER).md build/model_sweeps/$(CORNER) \
@@ -108,11 +117,11 @@ endef
 
 # The model at slow and fast transistors, 1.08 V, 105 C, run once
 # (design review of the first cut, R9)
-model-hot: setup layout
+model-hot: setup layout pex
 	$(call record,model_hot,2,model,command.log,Model parameters and figures of each run)
 
 # The transistor spectrum over 2048 counted cycles at typical
-long-spectrum: setup layout
+long-spectrum: setup layout pex
 	$(call record,long_spectrum,1,spectrum,run.log post.log,Figures of each run)
 
 # Datasheet plots from a whole run; RUN names it in every caption

@@ -12,7 +12,7 @@ from flaxsig.bitstream import equivalent_input, ones_density
 from flaxsig.records import bits_from_q, crossings, read_ac_wrdata, read_wrdata, sample
 from flaxsig.settling import settle_time
 from flaxsig.spectrum import RAW_OVER_FIT_DB, shaped_sndr
-from flaxsig.zeropole import technique_rz_gm6, zero_pole
+from flaxsig.zeropole import FitError, technique_rz_gm6, zero_pole
 
 PERIOD    = 15.625e-9
 FS        = 1.0 / PERIOD
@@ -44,9 +44,20 @@ def show(name, value):
 # ----------------------------------------------------------------------------
 
 def ota_ac(folder):
-    """Zero and output pole of the OTA from the node voltages of its AC run."""
+    """Zero and output pole of the OTA from the node voltages of its AC run.
+
+    Where the node voltages are read but the fit is not physical (an
+    amplifier whose zero no longer sits near its output pole), the zero
+    figures are left out, so that their row fails as unmeasured, and the
+    deck's own figures of that run (gain, phase margin, headroom) stand.
+    Any other error stops the script and voids the run.
+    """
     freq, (vx, vz, vout, vinp, vinn) = read_ac_wrdata(folder / "ota_ac_nodes.txt", 5)
-    result = zero_pole(freq, vx, vz, vout, vinp - vinn)
+    try:
+        result = zero_pole(freq, vx, vz, vout, vinp - vinn)
+    except FitError as exc:
+        print(f"no zero or pole figure: {exc}", file=sys.stderr)
+        return
     show("zero_mhz", 1e-6 * result.zero_hz)
     show("pole_mhz", 1e-6 * result.pole_hz)
     show("zero_pole_ratio", result.ratio)

@@ -20,6 +20,10 @@ from typing import NamedTuple
 import numpy as np
 
 
+class FitError(ValueError):
+    """The node voltages are read, but the fitted amplifier is not physical."""
+
+
 class ZeroPole(NamedTuple):
     """Compensation figures of a two-stage Miller amplifier.
 
@@ -56,8 +60,8 @@ def zero_pole(freq, vx, vz, vout, vid):
 
     freq holds three or more frequencies in Hz, and vx, vz, vout and vid the
     complex voltages of x, z, out and the differential input there. Raises
-    ValueError on missing, non-finite or inconsistent data, and where the
-    fit gives a negative resistance or capacitance.
+    ValueError on missing, non-finite or inconsistent data, and FitError (a
+    ValueError) where the fit gives a negative resistance or capacitance.
     """
     arrays = [np.asarray(a) for a in (freq, vx, vz, vout, vid)]
     freq = arrays[0].astype(float)
@@ -88,7 +92,7 @@ def zero_pole(freq, vx, vz, vout, vid):
     # A PMOS stage sinks current into out as x falls, so gm6 comes out negative
     gm6 = abs(gm6)
     if tau_c <= 0.0 or c_out <= 0.0 or c_x < 0.0:
-        raise ValueError("the fit gives a negative resistance or capacitance")
+        raise FitError("the fit gives a negative resistance or capacitance")
     rz_gm6 = gm6 * tau_c
     if rz_gm6 == 1.0:
         raise ValueError("Rz gm6 is exactly 1, so the zero is at infinity")

@@ -134,3 +134,47 @@ def test_integrator_step_refuses_a_single_phase(tmp_path):
                  np.where(t > 10e-9, VDD, 0.0))
     with pytest.raises(ValueError):
         integrator_step(tmp_path, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Zero and pole of the OTA
+# ----------------------------------------------------------------------------
+
+def write_nodes(path, vx, vz, vout, vid):
+    from test_zeropole import FREQ
+    columns = []
+    for v in (vx, vz, vout, vid, np.zeros_like(vid)):
+        columns += [FREQ, v.real, v.imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_ota_ac_prints_the_zero_of_a_miller_stage(tmp_path, capsys):
+    from test_zeropole import PARTS, nodes
+    from flaxsig.post import ota_ac
+    write_nodes(tmp_path / "ota_ac_nodes.txt", *nodes(**PARTS))
+    ota_ac(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"zero_mhz", "pole_mhz", "zero_pole_ratio", "rz_gm6", "rz_gm6_technique"}
+
+
+def test_ota_ac_leaves_out_the_zero_of_an_unphysical_fit(tmp_path, capsys):
+    # out of the wrong sign fits a negative capacitance: no zero figure, so
+    # that the zero row fails as unmeasured, and no error, so that the
+    # deck's phase margin of the same run stands
+    from test_zeropole import PARTS, nodes
+    from flaxsig.post import ota_ac
+    vx, vz, vout, vid = nodes(**PARTS)
+    write_nodes(tmp_path / "ota_ac_nodes.txt", vx, vz, -vout, vid)
+    ota_ac(tmp_path)
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "negative resistance or capacitance" in captured.err
+
+
+def test_ota_ac_without_its_record_fails(tmp_path):
+    from flaxsig.post import ota_ac
+    with pytest.raises(ValueError, match="no such file"):
+        ota_ac(tmp_path)
+    (tmp_path / "ota_ac_nodes.txt").write_text("1 2 3\n")
+    with pytest.raises(ValueError, match="columns"):
+        ota_ac(tmp_path)
