@@ -52,8 +52,12 @@ signoff: setup layout pex
 # Drawn OTA core and its picture for the design notes
 layout: build/layout/ota.gds
 
+# The kit's PCell library writes files of fixed names into the temporary
+# folder and deletes them, so two builds at once (the layout faults of one
+# configuration) collide there. Each copy of the project gets its own.
 build/layout/ota.gds: layout/ota.py
-	$(KLAYOUT) -zz -r layout/ota.py -rd out=$@
+	@mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(KLAYOUT) -zz -r layout/ota.py -rd out=$@
 
 # The extraction that every bench simulates: Magic's netlist, with pex set
 # empty so that signoff writes it, and its parallel fingers merged into one

@@ -538,17 +538,34 @@ so the tables compare the schematic estimate with the extraction.
 
 Every miss is listed in signoff/pending with its figure.
 
-4.9 A fault on M8's gate that no row catches
---------------------------------------------
+4.9 A fault on M8's gate
+------------------------
 
 M8's gate was moved in the schematic and in the layout together, so that LVS
 still matches. On vdd, the fit of the compensation zero gave a negative
-output capacitance and the post script of ota_ac stopped, which voids every
-row of that run. On node a or with one finger, the amplifier oscillated in
-the servo of the supply ramp, so the bench printed no figure. A run that
-gives no figure is not a catch, so this fault is not planted. The bench
-hazard stands: a post-script failure of the zero/pole fit voids every row of
-ota_ac at that point, not only zero_tracking.
+output capacitance at about half the points, and the post script of ota_ac
+stopped, which voided every row of those runs, the phase margin among them.
+On node a or with one finger, the amplifier oscillated in the servo of the
+supply ramp, so the bench printed no figure. Later trials on the merged
+extraction of note 5.5 (scratch copies, ota_ac at the five corners and
+three temperatures) gave no figure either with the gate on vcas, vcmi,
+ibias, g7, y or tail, and put the zero/pole fit out at 8 of 15 points with
+M12's gate on vss.
+
+The post script now prints the zero figures only where the fit is physical:
+where it gives a negative resistance or capacitance it writes the reason to
+its error output and prints nothing, so that zero_tracking fails as
+unmeasured at that point while the deck's own figures (gain, phase margin,
+headroom) stand. Any other error still voids the run (tests/test_post.py).
+
+With that, M8's gate on vdd (tests/faults/m8_gate_on_vdd.patch) reads a
+phase margin of 47.1 to 58.8 degrees at all 15 points of ota_ac, against
+13 of 15 over 60 degrees without it (scratch run of the patched netlists,
+with `signoff sim`). It stands as a [[fault]] of signoff/ota.toml against
+the row ota_phase_margin_extracted, built by `make layout pex`. signoff
+judges a fault only against a row that passes without it, and the phase
+margin still misses at sf, 1.08 V, -40 C, bcs, so the fault is listed in
+signoff/pending until that row passes.
 
 5. Model
 ========
@@ -672,14 +689,62 @@ minutes. KLU also breaks .noise (kit notes).
   are now a foreach list of strings.
 - The noise deck first gave its input source no AC value, so ngspice
   aborted the sweep with "ac input not found". Vin now has ac 1.
-- The gain deck takes each level's operating point afresh after its supply
-  ramp and does not check it against a ramped state, as ota_ac does with
-  startup_mv. At the five corners of run E the gain at mid-rail agreed with
-  ota_ac's DC gain at the same temperature within 0.01 dB, but the check
-  itself is not built. The noise deck starts from an operating point too,
-  with no supply ramp, and its state is not checked either; both stand in
-  signoff/pending as model_op_check.
+- The gain and noise decks took their operating points afresh, with no
+  check against the state that a supply ramp reaches. Both now ramp the
+  supply with the servo closed, take the operating point, and print its
+  distance from the ramped state in x and out (gain_startup_mv,
+  noise_startup_mv, and noise_phase2_mv for the second phase of the noise
+  deck). The model bench stops above 10 mV, as ota_ac does. The gain deck
+  read under 0.001 mV at the five corners (scratch runs of the deck alone).
+  The noise deck did not: at ff, 1.32 V, 105 C its old operating point had
+  inn at -1.39 V, vcmi at -0.73 V, out at 0 V and x at vdd. The unbounded
+  servo source had driven inn below ground, which turned S4N on through its
+  grounded gate (2.5 mA) and, with S3N, pulled vcmi down while the amplifier
+  was off. Scratch runs of the old deck at the five corners found that
+  state in both phases at four corners and in the second phase at sf,
+  1.08 V, -40 C, bcs, so the model's noise so far came from it.
+  Holding the servo between the rails removed it at the five corners
+  (distances under 0.001 mV in both phases). Node sets alone did not: they
+  cured the hot corners and left both cold ones in the same state.
+- At the true operating point the noise of the second phase is much larger:
+  at ff, 1.32 V, 105 C 1.47 mV at vint against 0.11 mV, and 0.43 mV across
+  C1 against 0.25 mV. From 1 kHz to 100 kHz alone the second phase gives
+  1.18 mV. At 1 kHz the largest parts are the gate and junction leakage
+  noise of S4N and S4P, a current into inn that Cf integrates, and the
+  flicker noise of M11 and M13, which moves vcmi. In the modulator the
+  loop takes a current into inn as an input of i/(fs C1), and vcmi reaches
+  C1 in phase 1 and the amplifier in phase 2, so most of both cancels
+  there. The integration still starts at 1 kHz, so the noise estimate is
+  pessimistic by that much. The model's figures in the datasheet come from
+  the true operating point.
 - signoff refused a row's `at = {cycles = [...]}` for a deck that used
   cycles only inside another .param line ("the deck ... never uses
   {cycles}"). spectrum.sp now takes cycles in its .tran line, which moved
   no figure: run E read 49.3 dB, as the run on the earlier sources did.
+
+5.5 Parallel fingers of the extraction merged
+---------------------------------------------
+
+Magic writes one PSP instance for every gate finger, 147 in the core, and
+the solver spends most of each time step on them (note 5.3). With
+capacitance-only extraction the fingers of one device share their four
+nets and nothing lies between them, so they are exactly one device of
+multiplicity m. `make pex` takes Magic's netlist from `signoff extract`
+and flaxsig/merge_fingers.py writes each group of parallel fingers as one
+instance with m, the schematic device's name and the mean diffusion area
+and perimeter on each net. That keeps the junction area of every net, and
+the kit then draws one mismatch sample with the sigma of the whole area,
+as for the schematic's device with its fingers. The 8 dummy fingers, whose
+four terminals are vss, are left out, as LVS leaves them out. The script
+stops on a finger that matches no schematic device, on a schematic device
+with no finger, and on widths that do not add up to the schematic's.
+signoff takes the file as the project's own extraction: LVS matches it
+against the schematic and it must hold Magic's capacitance.
+
+The merged netlist has 19 MOS instances. On it, the worst phase margin and
+the longest integrator step of `signoff sim` at the five corners were those
+of run E with one instance a finger (55.598 degrees at sf, 1.08 V, -40 C,
+bcs and 7.485 ns at ss, 1.08 V, 105 C, poly bcs), and the 512-cycle
+modulator run at tt, 1.20 V, 27 C took 420 s of analysis time against 915
+to 962 s a corner in run E. The names also let device probes reach the
+extracted core.

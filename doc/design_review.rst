@@ -295,10 +295,15 @@ the drawn OTA core, "schematic" one on the netlist with estimated wire loads.
        band edge to fs/8 outside the tone and its harmonics. The same grid
        reads 47.6 to 51.4 dB. The raw figure is printed beside it as
        sndr_raw_db, and the run fails when the raw bins exceed the fit by
-       more than 12 dB, which an in-band tone of -40 dBFS does. A leaky loop
-       with A = 10 is not caught and stands as a listed miss.
+       more than 12 dB, which an in-band tone of -40 dBFS does. A leak is
+       caught from the decisions instead: a linear program finds the
+       largest decision margin of a lossless first-order loop with a DC and
+       a tone input that gives the same bits, and the run fails under -0.04
+       of a feedback step. The ideal grid at four tone phases reads 0.0003
+       or more, and loops with A = 3, 5 and 10 read -0.080 or less at every
+       point.
      - tests/test_spectrum.py (spread over start states, a known shape, an
-       in-band tone, a leaky loop as an expected failure) and
+       in-band tone, leaky loops with A = 3, 5 and 10, a known pole) and
        tests/test_post.py; spectrum bench at tt, 1.20 V, 27 C; `make
        long-spectrum`, 2048 counted cycles at tt (doc/long_spectrum.md:
        48.9 dB fitted, 47.6 dB from the 16 in-band bins).

@@ -29,6 +29,7 @@ FIRST      = 392e-9
 OFFSET_RUN = 64
 DC_INPUT   = FULL_SCALE / 4
 GAIN_FLOOR = 2.0
+STARTUP_MV = 10.0
 HOLD_END   = 0.5e-9
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -90,6 +91,19 @@ def printed(output, key):
 # ----------------------------------------------------------------------------
 # Parameter extraction
 # ----------------------------------------------------------------------------
+
+def ramped_state(output, key, limit=STARTUP_MV):
+    """The distance in mV of a deck's operating point from its ramped state.
+
+    Raises SimulationError above limit: the AC or noise analysis would then
+    linearise a state that the circuit does not reach from its supply ramp.
+    """
+    distance = printed(output, key)
+    if distance > limit:
+        raise SimulationError(f"{key} = {distance:.4g}: the operating point is not the "
+                              f"ramped state (limit {limit:g} mV)")
+    return distance
+
 
 def ota_gain_table(output):
     """(level, gain) pairs from the 'ota_gain LEVEL GAIN' lines, level about vcm."""
@@ -249,7 +263,9 @@ def main():
         return simulate(folder, name, root / deck, header, netlist)
 
     # blocks
-    gain_table = ota_gain_table(run("ota_gain", "benches/model/ota_gain.sp"))
+    output = run("ota_gain", "benches/model/ota_gain.sp")
+    gain_startup = ramped_state(output, "gain_startup_mv")
+    gain_table = ota_gain_table(output)
     vint_min, vint_max = swing_limits(gain_table)
 
     run("comparator", "benches/model/comparator.sp")
@@ -261,6 +277,8 @@ def main():
     step = step_parameters(record.time, record.values[:, 0], record.values[:, 1], vdd)
 
     output = run("noise", "benches/model/noise.sp")
+    noise_startup = max(ramped_state(output, "noise_startup_mv"),
+                        ramped_state(output, "noise_phase2_mv"))
     noise = noise_rms(printed(output, "noise_sample_v"), printed(output, "noise_transfer_v"),
                       step["gain"])
 
@@ -290,6 +308,8 @@ def main():
     snr = model_sndr(params, folder, amplitude_dbfs=-3.0)
 
     # figures
+    show("gain_startup_mv", gain_startup)
+    show("noise_startup_mv", noise_startup)
     show("offset_mv", 1e3 * offset)
     show("cmp_offset_mv", 1e3 * cmp_offset)
     show("cmp_hysteresis_mv", 1e3 * cmp_hysteresis)

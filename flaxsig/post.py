@@ -11,7 +11,7 @@ from pathlib import Path
 from flaxsig.bitstream import equivalent_input, ones_density
 from flaxsig.records import bits_from_q, crossings, read_ac_wrdata, read_wrdata, sample
 from flaxsig.settling import settle_time
-from flaxsig.spectrum import RAW_OVER_FIT_DB, shaped_sndr
+from flaxsig.spectrum import MIN_LOOP_MARGIN, RAW_OVER_FIT_DB, shaped_sndr
 from flaxsig.zeropole import FitError, technique_rz_gm6, zero_pole
 
 PERIOD    = 15.625e-9
@@ -130,19 +130,22 @@ def spectrum(folder, vdd, first, count, tone_bin):
     """SNDR from the fitted noise shape, beside the figures of the in-band bins.
 
     Raises ValueError when the in-band bins hold more power than the fitted
-    shape allows, because the fitted figure does not see an in-band excess.
+    shape allows, or when no lossless loop decides the bits, because the
+    fitted figure sees neither an in-band excess nor a leak.
     """
     bits, _ = decisions(folder, "spectrum.txt", vdd, first, count)
     result = shaped_sndr(bits, FS, BAND, tone_bin * FS / count)
     if not result.passed:
         raise ValueError(f"in-band bins read {result.raw_over_fit_db:.1f} dB over the "
-                         f"fitted shape, more than {RAW_OVER_FIT_DB:g} dB "
-                         f"(sndr_raw_db = {result.sndr_raw_db:.2f}, "
+                         f"fitted shape (at most {RAW_OVER_FIT_DB:g} dB) and the loop "
+                         f"margin is {result.loop_margin:.4f} (at least "
+                         f"{MIN_LOOP_MARGIN:g}) (sndr_raw_db = {result.sndr_raw_db:.2f}, "
                          f"sndr_db = {result.sndr_db:.2f} from the fit)")
     show("sndr_db", result.sndr_db)
     show("sndr_raw_db", result.sndr_raw_db)
     show("snr_db", result.snr_db)
     show("raw_over_fit_db", result.raw_over_fit_db)
+    show("loop_margin", result.loop_margin)
 
 
 # ----------------------------------------------------------------------------

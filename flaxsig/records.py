@@ -69,8 +69,9 @@ def read_wrdata(path, single_scale=False, min_samples=2):
     Returns a Wrdata tuple (time, values, names). Raises ValueError for a
     missing or empty file, a non-numeric line after the header, rows of
     unequal width, a header that does not match the columns, a column count
-    that does not fit the layout, NaN values, time that does not strictly
-    increase, or fewer than min_samples rows.
+    that does not fit the layout, NaN values, time that decreases, or fewer
+    than min_samples rows or distinct times. Of rows with equal times only
+    the last is kept.
     """
     path = Path(path)
     if not path.is_file():
@@ -118,8 +119,15 @@ def read_wrdata(path, single_scale=False, min_samples=2):
                for column in range(2, columns, 2)):
             raise ValueError(f"{path}: time columns differ")
         value_names = header[1::2]
-    if np.any(np.diff(time) <= 0.0):
-        raise ValueError(f"{path}: time does not strictly increase")
+    # After a breakpoint ngspice can take steps far under the printed
+    # resolution of the time, so a run of equal times keeps its last row
+    steps = np.diff(time)
+    if np.any(steps < 0.0):
+        raise ValueError(f"{path}: time decreases")
+    keep = np.append(steps > 0.0, True)
+    time, values = time[keep], values[keep]
+    if time.size < min_samples:
+        raise ValueError(f"{path}: {time.size} distinct times, at least {min_samples} needed")
 
     return Wrdata(time.copy(), values.copy(), tuple(value_names))
 

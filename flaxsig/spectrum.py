@@ -6,7 +6,8 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.signal import get_window
+from scipy.optimize import linprog
+from scipy.signal import get_window, lfilter
 
 from flaxsig.bitstream import check_bits
 
@@ -20,6 +21,14 @@ FIT_LIMIT      = 1.0 / 8
 # tone phases. 12 dB leaves margin for it, while a -40 dBFS tone at bin 3
 # read 14.2 dB or more.
 RAW_OVER_FIT_DB = 12.0
+
+# Half way between the worst ideal record and the best record of a loop
+# with a pole of 1 - 1/10, see shaped_sndr()
+MIN_LOOP_MARGIN = -0.04
+
+# Bounds of the fitted loop, in feedback steps and in full scale
+START_LIMIT = 10.0
+INPUT_LIMIT = 2.0
 
 
 @dataclass(frozen=True)
@@ -47,8 +56,11 @@ class ShapedResult:
 
     sndr_db is signal over the fitted in-band noise. sndr_raw_db and snr_db
     are the figures of sndr() for the same record. raw_over_fit_db compares
-    the measured and the fitted power in the in-band noise bins, and passed
-    is false when it exceeds the allowed excess. level is the fitted c of
+    the measured and the fitted power in the in-band noise bins.
+    loop_margin is the figure of loop_margin() for a lossless loop in
+    feedback steps, and None for a waveform (binary=False). passed is false
+    when raw_over_fit_db exceeds the allowed excess or loop_margin falls
+    below its limit. level is the fitted c of
     P(f) = c*(2*sin(pi*f/fs))**2 in power per bin, and noise_power the
     fitted in-band noise in squared input units.
     """
@@ -57,6 +69,7 @@ class ShapedResult:
     sndr_raw_db: float
     snr_db: float
     raw_over_fit_db: float
+    loop_margin: float | None
     passed: bool
     level: float
     noise_power: float
@@ -170,8 +183,53 @@ def _analyse(samples, fs, f_band, f_tone, binary, tone_halfwidth, harmonics):
     return result, power, window, tone | harmonic_bins, sndr_set
 
 
+def loop_margin(bits, fs, f_tone, pole=1.0):
+    """Return the decision margin of the first-order loop that best explains a bitstream.
+
+    The loop is taken in units of its feedback step. With w the integrator
+    state and s = +1 for a one and -1 for a zero,
+
+        w(k+1) = pole*w(k) + x(k) - s(k),   bit k is one when w(k) > 0
+
+    and the input x is a DC term plus a tone at f_tone of any amplitude and
+    phase. A linear program chooses w(0), the DC term and the tone so that
+    the smallest s(k)*w(k) over the record is as large as possible, and
+    that value is returned. Every record of such a loop reads zero or more.
+    A negative figure means that no such loop decides these bits, for
+    example when the integrator leaks and pole=1 is assumed. w(0) is kept
+    within 10 steps and the input within twice full scale.
+
+    Raises ValueError for a bitstream that check_bits() refuses, for a pole
+    outside 0 to 1 or when the program finds no solution.
+    """
+    bits = check_bits(bits)
+    if not 0.0 < pole <= 1.0:
+        raise ValueError(f"pole must lie above 0 and at most at 1, got {pole}")
+    signs = 2.0 * bits - 1.0
+    cycles = np.arange(bits.size)
+    phase = 2.0 * np.pi * f_tone * cycles / fs
+
+    # State at each decision, linear in w(0), DC, sine and cosine
+    def accumulate(values):
+        return lfilter([0.0, 1.0], [1.0, -pole], values)
+
+    inputs = [np.ones(bits.size), np.sin(phase), np.cos(phase)]
+    state = np.column_stack([pole ** cycles] + [accumulate(column) for column in inputs])
+    feedback = -accumulate(signs)
+
+    # Largest m with s(k)*w(k) >= m at every decision
+    constraints = np.column_stack([-signs[:, None] * state, np.ones(bits.size)])
+    bounds = [(-START_LIMIT, START_LIMIT)] + [(-INPUT_LIMIT, INPUT_LIMIT)] * 3 + [(None, None)]
+    result = linprog(np.r_[np.zeros(4), -1.0], A_ub=constraints, b_ub=signs * feedback,
+                     bounds=bounds, method="highs")
+    if result.status != 0:
+        raise ValueError(f"no loop fits the bitstream: {result.message}")
+    return float(result.x[-1])
+
+
 def shaped_sndr(samples, fs, f_band, f_tone, binary=True, tone_halfwidth=1, harmonics=5,
-                fit_limit=None, max_raw_over_fit_db=RAW_OVER_FIT_DB):
+                fit_limit=None, max_raw_over_fit_db=RAW_OVER_FIT_DB,
+                min_loop_margin=MIN_LOOP_MARGIN):
     """Return the SNDR of a first-order modulator record from its whole spectrum.
 
     The record, tone and band are given and checked as for sndr(), whose
@@ -201,7 +259,34 @@ def shaped_sndr(samples, fs, f_band, f_tone, binary=True, tone_halfwidth=1, harm
     Note that with four noise bins in a 1024-cycle record the raw ratio of
     the ideal loop spreads from -16 to +9.3 dB, so the check only resolves
     an in-band excess larger than max_raw_over_fit_db. A leaky integrator
-    (pole 1 - 1/A, A from 3 to 50) passed it in most runs.
+    (pole 1 - 1/A, A from 3 to 50) passes it in most runs. A fit of the
+    leaky noise shape to the bins above the band does not resolve the leak
+    either. Over 1281 runs each, such a fit put the in-band noise of the
+    ideal loop up to 20.6 dB over the lossless shape, and that of a pole of
+    1 - 1/10 as little as 0 dB over it.
+
+    A bitstream is therefore also checked against a lossless loop with
+    loop_margin(), which sees the leak in the decisions of the whole
+    record. The record fails when its margin falls below min_loop_margin
+    (-0.04 of a feedback step). The ideal loop read 0.0003 to 0.0156
+    (median 0.0039) over 5124 runs of 1024 cycles at tone bin 5, namely the
+    61 start states and 21 offsets of the tests at 4 tone phases. Leaky
+    loops over the same runs read as follows.
+
+        pole        margin (min, median, max)     runs failed
+        1 - 1/3     -1.333   -0.589   -0.245      5124 of 5124
+        1 - 1/5     -0.946   -0.401   -0.074      5124 of 5124
+        1 - 1/10    -0.576   -0.239   -0.080      5124 of 5124
+        1 - 1/20    -0.379   -0.158   -0.023      5097 of 5124
+        1 - 1/50    -0.146   -0.049   +0.007      3348 of 5124
+
+    A 3 mV tone at bin 3 read -0.53 to -0.45 in 305 runs. The ideal loop
+    over 65536 cycles read 0 to 0.00014 in 5 runs, and with 300 uV rms of
+    white noise at its input at least -0.014 in 231 runs. The transistor
+    records of the spectrum bench at tt, 1.20 V, 27 C read -0.0002 (1024
+    cycles, run E of the datasheet) and -0.0038 (2048 cycles, `make
+    long-spectrum` on commit c00611c). No margin is found for a
+    waveform, which is judged by the raw ratio alone.
 
     Raises ValueError as sndr() does, for a fit_limit outside f_band to
     fs/2, or for fewer than 32 fit bins.
@@ -239,12 +324,19 @@ def shaped_sndr(samples, fs, f_band, f_tone, binary=True, tone_halfwidth=1, harm
     ratio = float(np.sum(power[used]) / (level * np.sum(shape[used])))
     raw_over_fit_db = 10.0 * math.log10(ratio) if ratio > 0.0 else -math.inf
 
+    # Lossless loop against the decisions
+    margin = loop_margin(samples, fs, f_tone) if binary else None
+    passed = raw_over_fit_db <= max_raw_over_fit_db
+    if margin is not None:
+        passed = passed and margin >= min_loop_margin
+
     return ShapedResult(
         sndr_db=10.0 * math.log10(raw.signal_power / noise),
         sndr_raw_db=raw.sndr_db,
         snr_db=raw.snr_db,
         raw_over_fit_db=raw_over_fit_db,
-        passed=raw_over_fit_db <= max_raw_over_fit_db,
+        loop_margin=margin,
+        passed=passed,
         level=level,
         noise_power=noise,
         fit_bins=int(fit.size),

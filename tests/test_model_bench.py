@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from flaxsig.model_bench import (COUNTED, DC_INPUT, FIRST, OFFSET_RUN, comparator_threshold, effective_tau, noise_rms, printed,
+from flaxsig.model_bench import (COUNTED, DC_INPUT, FIRST, OFFSET_RUN, STARTUP_MV, SimulationError,
+                                 comparator_threshold, effective_tau, noise_rms, printed, ramped_state,
                                  settling_error, step_parameters, swing_limits, ota_gain_table)
 
 VDD    = 1.2
@@ -193,9 +194,28 @@ def test_printed_figure():
             printed(text, "noise_sample_v")
 
 
+def test_operating_point_away_from_the_ramped_state_fails():
+    assert ramped_state("gain_startup_mv = 0.002\n", "gain_startup_mv") == 0.002
+    assert ramped_state(f"noise_startup_mv = {STARTUP_MV}\n", "noise_startup_mv") == STARTUP_MV
+    with pytest.raises(SimulationError, match="not the ramped state"):
+        ramped_state("noise_startup_mv = 10.5\n", "noise_startup_mv")
+    for text in ("", "gain_startup_mv = nan\n", "gain_startup_mv = 1\ngain_startup_mv = 2\n"):
+        with pytest.raises(ValueError):
+            ramped_state(text, "gain_startup_mv")
+
+
 # ----------------------------------------------------------------------------
 # Decks that the bench runs
 # ----------------------------------------------------------------------------
+
+def test_gain_and_noise_decks_print_their_ramped_state():
+    for deck, key in (("benches/model/ota_gain.sp", "gain_startup_mv"),
+                      ("benches/model/noise.sp", "noise_startup_mv")):
+        text = (ROOT / deck).read_text()
+        assert "tran 1n 400n uic" in text and f'echo "{key} = $&{key}"' in text, deck
+        # the check must come before the first small-signal analysis
+        analyses = [text.index(a) for a in ("ac lin", "noise v(") if a in text]
+        assert analyses and text.index(f"let {key}") < min(analyses), deck
 
 SCALE = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 

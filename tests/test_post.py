@@ -80,7 +80,8 @@ def test_spectrum_reports_the_fitted_figure(tmp_path, capsys):
     got = figures(capsys)
     expected = shaped_sndr(bits, FS, 500e3, 5 * FS / 1024)
 
-    assert set(got) == {"sndr_db", "sndr_raw_db", "snr_db", "raw_over_fit_db"}
+    assert set(got) == {"sndr_db", "sndr_raw_db", "snr_db", "raw_over_fit_db", "loop_margin"}
+    assert got["loop_margin"] == pytest.approx(expected.loop_margin, rel=1e-5, abs=1e-6)
     assert got["sndr_db"] == pytest.approx(expected.sndr_db, rel=1e-5)
     assert got["sndr_raw_db"] == pytest.approx(expected.sndr_raw_db, rel=1e-5)
     assert got["snr_db"] == pytest.approx(expected.snr_db, rel=1e-5)

@@ -72,7 +72,7 @@ def test_empty_file_is_refused(tmp_path, text):
     lambda lines: lines[:10] + [lines[10].split()[0]] + lines[11:],
     lambda lines: lines[:10] + [lines[10].split()[0] + " nan"] + lines[11:],
     lambda lines: ["Error: no such vector v(vint)"] + lines,
-    lambda lines: lines[:10] + [lines[9]] + lines[11:],
+    lambda lines: lines[:9] + [lines[10], lines[9]] + lines[11:],
     lambda lines: lines[:1],
 ])
 def test_garbled_file_is_refused(tmp_path, garble):
@@ -81,6 +81,17 @@ def test_garbled_file_is_refused(tmp_path, garble):
     path.write_text("\n".join(garble(lines)) + "\n")
     with pytest.raises(ValueError):
         read_wrdata(path)
+
+
+def test_equal_times_keep_the_last_row(tmp_path):
+    lines = write_columns(tmp_path / "good.txt", [TIME, RAMP]).read_text().splitlines()
+    repeated = lines[10].split()[0] + " 123.0"
+    path = tmp_path / "repeated.txt"
+    path.write_text("\n".join(lines[:11] + [repeated] + lines[11:]) + "\n")
+    record = read_wrdata(path)
+    assert record.time.size == len(lines)
+    np.testing.assert_array_equal(record.time, read_wrdata(tmp_path / "good.txt").time)
+    assert record.values[10, 0] == 123.0
 
 
 def test_unequal_time_columns_are_refused(tmp_path):

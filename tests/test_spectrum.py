@@ -9,7 +9,7 @@ import pytest
 from scipy.signal import periodogram
 
 from flaxsig import ideal_modulator, sndr
-from flaxsig.spectrum import RAW_OVER_FIT_DB, shaped_sndr
+from flaxsig.spectrum import MIN_LOOP_MARGIN, RAW_OVER_FIT_DB, loop_margin, shaped_sndr
 
 FS         = 64e6
 F_BAND     = 500e3
@@ -187,26 +187,33 @@ def test_record_too_short_for_noise_bins():
 # ----------------------------------------------------------------------------
 
 # Ideal loop over START_STATES x OFFSETS, 1024 cycles, tone bin 5, as read
-# by test_fit_resolves_the_ideal_loop in our run (min, median, max in dB)
+# by test_fit_resolves_the_ideal_loop in our run (min, median, max in dB,
+# and MARGIN in feedback steps)
 START_STATES = np.linspace(-0.15, 0.15, 61)
 OFFSETS      = np.linspace(-5e-3, 5e-3, 21)
 FIT_DB       = (47.55, 49.28, 51.41)
 RAW_DB       = (38.26, 48.02, 60.57)
 RATIO_DB     = (-13.43, -0.53, 8.71)
+MARGIN       = (0.00059, 0.00376, 0.01542)
+
+
+def leaky_loop(u, vint0, offset, pole):
+    """First-order loop with an integrator pole, and its state at each decision."""
+    bits = np.empty(u.size, dtype=np.int8)
+    vint = np.empty(u.size + 1)
+    vint[0] = vint0
+    for k in range(u.size):
+        bits[k] = vint[k] > 0.0
+        feedback = FULL_SCALE if bits[k] else -FULL_SCALE
+        vint[k + 1] = pole * vint[k] + 0.5 * (u[k] + offset - feedback)
+    return bits, vint
 
 
 def loop_bits(u, vint0, offset, leak=None):
     """First-order loop with an optional integrator pole of 1 - 1/leak."""
     if leak is None:
         return ideal_modulator(u, u.size, vint0=vint0, offset=offset)[0]
-    pole = 1.0 - 1.0 / leak
-    bits = np.empty(u.size, dtype=np.int8)
-    vint = vint0
-    for k in range(u.size):
-        bits[k] = vint > 0.0
-        feedback = FULL_SCALE if bits[k] else -FULL_SCALE
-        vint = pole * vint + 0.5 * (u[k] + offset - feedback)
-    return bits
+    return leaky_loop(u, vint0, offset, 1.0 - 1.0 / leak)[0]
 
 
 def spread(results, name):
@@ -218,21 +225,24 @@ def test_fit_resolves_the_ideal_loop():
     u = AMPLITUDE * np.sin(2 * np.pi * 5 * np.arange(1024) / 1024)
     results = [shaped_sndr(loop_bits(u, vint0, offset), FS, F_BAND, GOOD_TONE)
                for vint0 in START_STATES for offset in OFFSETS]
-    fit, raw, ratio = (spread(results, name)
-                       for name in ("sndr_db", "sndr_raw_db", "raw_over_fit_db"))
+    fit, raw, ratio, margin = (spread(results, name) for name in
+                               ("sndr_db", "sndr_raw_db", "raw_over_fit_db", "loop_margin"))
 
     np.testing.assert_allclose(fit, FIT_DB, atol=0.05)
     np.testing.assert_allclose(raw, RAW_DB, atol=0.05)
     np.testing.assert_allclose(ratio, RATIO_DB, atol=0.05)
+    np.testing.assert_allclose(margin, MARGIN, atol=1e-4)
     assert all(result.passed for result in results)
     assert fit[0] > 42.0
     assert raw[2] - raw[0] > 5 * (fit[2] - fit[0])
+    assert margin[0] > 0.0
 
     # 65536-cycle records of the same loop resolve the band on their own
     cycles = 65536
     u = AMPLITUDE * np.sin(2 * np.pi * 320 * np.arange(cycles) / cycles)
-    long_record = [sndr(loop_bits(u, 0.0, offset), FS, F_BAND, 320 * FS / cycles).sndr_db
-                   for offset in (-4e-3, -2e-3, 0.0, 2e-3, 4e-3)]
+    long_bits = [loop_bits(u, 0.0, offset) for offset in (-4e-3, -2e-3, 0.0, 2e-3, 4e-3)]
+    long_record = [sndr(bits, FS, F_BAND, 320 * FS / cycles).sndr_db for bits in long_bits]
+    assert all(loop_margin(bits, FS, 320 * FS / cycles) > -1e-6 for bits in long_bits)
     centre = np.median(long_record)
     assert fit[1] == pytest.approx(centre, abs=1.0)
     assert centre - 2.5 < fit[0] and fit[2] < centre + 2.5
@@ -249,6 +259,7 @@ def test_in_band_tone_fails_the_check():
 
     assert not any(result.passed for result in results)
     assert min(result.raw_over_fit_db for result in results) > RAW_OVER_FIT_DB + 2.0
+    assert max(result.loop_margin for result in results) < MIN_LOOP_MARGIN
     assert all(FIT_DB[0] - 0.2 < result.sndr_db < FIT_DB[2] + 0.2 for result in results)
     assert np.median([result.sndr_raw_db for result in results]) == pytest.approx(31.8, abs=0.5)
 
@@ -267,15 +278,47 @@ def test_leaky_loop_raises_the_ratio():
     assert fit[1] == pytest.approx(FIT_DB[1], abs=0.5)
 
 
-# Listed miss (signoff/pending, spectrum_leak): four in-band bins spread
-# about 25 dB on the ideal loop, so no factor catches this leak in one run
-@pytest.mark.xfail(reason="listed miss: the in-band check passes a loop with a pole of 1 - 1/10",
-                   strict=True)
-def test_leaky_loop_fails_the_check():
+@pytest.mark.parametrize("leak", [3, 5, 10])
+def test_leaky_loop_fails_the_check(leak):
+    # Four in-band bins spread about 25 dB on the ideal loop, so the raw
+    # ratio passes most of these runs and the loop margin must fail them
     u = AMPLITUDE * np.sin(2 * np.pi * 5 * np.arange(1024) / 1024)
-    results = [shaped_sndr(loop_bits(u, vint0, offset, leak=10), FS, F_BAND, GOOD_TONE)
-               for vint0 in START_STATES[::6] for offset in OFFSETS[::10]]
+    results = [shaped_sndr(loop_bits(u, vint0, offset, leak), FS, F_BAND, GOOD_TONE)
+               for vint0 in START_STATES for offset in OFFSETS]
     assert not any(result.passed for result in results)
+    assert max(result.loop_margin for result in results) < MIN_LOOP_MARGIN
+    assert sum(result.raw_over_fit_db <= RAW_OVER_FIT_DB for result in results) > len(results) / 2
+
+
+@pytest.mark.parametrize("leak", [None, 3, 10, 50])
+def test_loop_margin_finds_the_known_pole(leak):
+    u = AMPLITUDE * np.sin(2 * np.pi * 5 * np.arange(1024) / 1024)
+    pole = 1.0 if leak is None else 1.0 - 1.0 / leak
+    for vint0, offset in ((0.03, 0.0), (0.1, 3e-3), (-0.12, -5e-3)):
+        bits, vint = leaky_loop(u, vint0, offset, pole)
+
+        # The true state in feedback steps is one solution of the program
+        steps = vint[:-1] / (0.5 * FULL_SCALE)
+        true_margin = np.min((2.0 * bits - 1.0) * steps)
+        assert true_margin >= 0.0
+        assert loop_margin(bits, FS, GOOD_TONE, pole) >= true_margin - 1e-9
+
+        if leak is None:
+            continue
+
+        # The best pole of a scan lies next to the true one
+        leaks = np.geomspace(2.0, 2000.0, 31)
+        margins = [loop_margin(bits, FS, GOOD_TONE, 1.0 - 1.0 / size) for size in leaks]
+        best = leaks[int(np.argmax(margins))]
+        assert abs(math.log(best / leak)) < math.log(1.3)
+
+
+def test_loop_margin_refuses_bad_input():
+    for pole in (0.0, -0.5, 1.01):
+        with pytest.raises(ValueError, match="pole"):
+            loop_margin(GOOD_BITS, FS, GOOD_TONE, pole)
+    with pytest.raises(ValueError, match="0 and 1"):
+        loop_margin(2 * GOOD_BITS.astype(float) - 1, FS, GOOD_TONE)
 
 
 def test_fit_recovers_a_known_shape():
@@ -293,6 +336,7 @@ def test_fit_recovers_a_known_shape():
     assert result.noise_power == pytest.approx(in_band, rel=0.04)
     assert result.sndr_db == pytest.approx(10 * math.log10(SINE ** 2 / 2 / in_band), abs=0.2)
     assert result.raw_over_fit_db == pytest.approx(0.0, abs=0.5)
+    assert result.loop_margin is None
     assert result.passed
     assert result.fit_bins == 8192 - 512 - 4 * 3
 

@@ -3,7 +3,10 @@ model_ota_gain: OTA DC gain against output level for the model
 * ota_gain.sp   OTA low-frequency gain across the output swing
 * ============================================================================
 * The servo of the open-loop bench holds the output at vcm + level. Each
-* level prints one line "ota_gain LEVEL GAIN" in volts and V/V.
+* level prints one line "ota_gain LEVEL GAIN" in volts and V/V. As in
+* ota_ac, the operating point at mid-rail must be the state that the supply
+* ramp reached; gain_startup_mv says how far it is, and the model bench
+* stops above 10 mV.
 
 * supplies and bias
 Vsup  vsup  0     dc {vdd} pwl(0 0 100n {vdd})
@@ -24,9 +27,21 @@ Vac   ac    0     dc 0 ac 1
 
 .control
 set num_threads=1
+
+* supply ramp with the servo closed
 tran 1n 400n uic
+let last = length(v(out)) - 1
+let x_ramp = v(xdut.x)[last]
+let out_ramp = v(out)[last]
+set x_ramp = "$&x_ramp"
+set out_ramp = "$&out_ramp"
+
+* operating point against the ramped state
 alter lsrv = 1e6
 alter cac = 1
+op
+let gain_startup_mv = 1000*(abs(v(xdut.x) - $x_ramp) + abs(v(out) - $out_ramp))
+echo "gain_startup_mv = $&gain_startup_mv"
 
 * levels about vcm
 let mid_v = vecmax(v(vdd))/2
