@@ -281,8 +281,10 @@ pair and its cascodes are placed in ABBA order with dummies at the row ends,
 the PMOS mirror in ABBA order, M8 beside M10 in one orientation, M11 beside
 M6, and every NMOS mirror device is built from the 4/1.8 um finger in one
 row. The cell is 107.3 by 66.2 um and passes the kit's DRC and LVS against
-cells/ota.spice. Magic extracts its wiring capacitance, which every bench
-of the modulator then simulates. The project's own check of LU.b and of
+cells/ota.spice. Magic extracts its wiring capacitance, and the parallel
+fingers of each device are merged into one instance of multiplicity m named
+after the schematic device (`make pex`), which every bench of the modulator
+then simulates. The project's own check of LU.b and of
 the wide-metal spacing rules finds no violation.
 
 .. image:: ota_layout.png

@@ -680,6 +680,19 @@ None was adopted: the gains are 14 to 27% of a bench, each needs its own
 check over every corner and sample, and none brings the whole run near 30
 minutes. KLU also breaks .noise (kit notes).
 
+Run G, the first whole run with the merged fingers of note 5.5 (`.ci/run` on
+a clean clone of commit e5d93fd with an empty HOME), took 2399 s, 40
+minutes. Each modulator run took 483 to 510 s of analysis time, the spectrum
+run 1386 s and an offset sample about 85 s. signoff starts the benches in
+the order of the rows, so the spectrum run started 680 s into the spec
+check, after the 48 offset samples, and the model benches ran last. The
+spec check of signoff/sdm.toml took 2292 s. Run G did not pass: two
+layout builds of the faults of signoff/ota.toml ran at once and collided in
+the temporary folder of the kit's PCell library, and the spectrum record
+held three rows with one printed time, which the record reader refused.
+Each layout build now has its own temporary folder, and the reader keeps
+the last of equal times (tests/test_records.py).
+
 5.4 Bench traps of the model decks
 ----------------------------------
 
@@ -748,3 +761,13 @@ bcs and 7.485 ns at ss, 1.08 V, 105 C, poly bcs), and the 512-cycle
 modulator run at tt, 1.20 V, 27 C took 420 s of analysis time against 915
 to 962 s a corner in run E. The names also let device probes reach the
 extracted core.
+
+The offset sigma moved. Run E, with one instance a finger, read 1.70 to
+1.88 mV over 16 samples at the three corners that the row names, and run G
+on the merged netlist read 2.96 to 3.61 mV. The kit's model draws the
+threshold shift of an instance with a sigma that falls as 1/sqrt(m w l),
+but its length and width errors (2 and 4 nm) once an instance whatever its
+size. One instance a finger averaged those over the fingers, while the
+merged device, like a schematic device drawn with ng fingers, takes one
+draw for all of them. The first cut on the schematic read 2.49 mV. The
+larger figure is kept, and it meets the limit of 5 mV.

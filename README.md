@@ -107,6 +107,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 make            # installs the Python packages, then runs the modulator at tt, 1.2 V, 27 C
 make test       # pytest, the OTA layout, then signoff run on each configuration
 make layout     # draws the OTA core into build/layout/ota.gds
+make pex        # Magic's extraction of the core with parallel fingers merged, build/layout/ota_pex.spice
 make picture    # renders doc/ota_layout.png from the layout
 make crossings  # short benches at the 40 crossings of the ranges, tables in doc/
 make low-input  # the modulator at -0.75 FS, a run too long for CI
@@ -128,7 +129,7 @@ power. `make test` is the command that continuous integration runs.
 | `crossings/` | configurations run at every crossing of the ranges, outside CI |
 | `benches/` | ngspice decks, one a figure group; `benches/model/` holds the block decks of the model bench |
 | `model/` | real-number SystemVerilog model of the modulator and its file-driven testbench |
-| `flaxsig/` | measurement code (records, settling, bitstream, spectrum, compensation zero and pole), the layout rule script, the post scripts of the benches, the model runner, the model bench and the plot script |
+| `flaxsig/` | measurement code (records, settling, bitstream, spectrum, compensation zero and pole), the layout rule script, the finger merge of the extraction, the post scripts of the benches, the model runner, the model bench and the plot script |
 | `tests/` | pytest of the measurement code and the layout rule script; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configurations (the modulator, the drawn OTA core, the model's planted fault), the locked limits and the pending list |
 | `doc/` | datasheet, design review record, design notes and generated tables |
