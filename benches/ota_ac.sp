@@ -48,8 +48,8 @@ end
 echo "startup_mv = $&startup_mv"
 
 * node voltages at mid-rail output
-* Device probes do not survive extraction, so the stack is read from the
-* labelled nets. Vdsat margins come from the schematic bench ota_op.
+* The stack is read from the labelled nets. The margins against each
+* device's Vdsat are rows of crossings/headroom.toml.
 let vds5_margin_mv = 1000*(v(xdut.tail) - 0.15)
 let vds1_mv        = 1000*(v(xdut.d1) - v(xdut.tail))
 let vds1c_mv       = 1000*(v(xdut.x) - v(xdut.d1))

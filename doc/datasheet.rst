@@ -121,8 +121,8 @@ the temperature range at each corner.
 ==========
 
 The table gives the worst figure of each row over the corners and
-temperatures that the row names. Every figure comes from run E, one whole
-run of `.ci/run` on a clean clone of commit c00611c, and says whether it is
+temperatures that the row names. Every figure comes from run H, one whole
+run of `.ci/run` on a clean clone of commit 63e47e8, and says whether it is
 a transistor figure with the extracted OTA core or a model figure with the
 parameters that the model bench made at the same corner in that run.
 
@@ -166,7 +166,7 @@ parameters that the model bench made at the same corner in that run.
      - extracted OTA, integrator_step
    * - Input offset sigma, 16 samples a corner
      - 5 mV max
-     - 1.88 mV
+     - 3.61 mV
      - ff, 1.32 V, 105 C
      - extracted OTA, offset
    * - Nominal input offset
@@ -181,7 +181,7 @@ parameters that the model bench made at the same corner in that run.
      - extracted OTA, spectrum
    * - SNDR, -6 dBFS, transistors, 1024 cycles
      - 42 dB min
-     - 49.3 dB
+     - 49.2 dB
      - tt, 1.20 V, 27 C
      - extracted OTA, spectrum, fitted noise shape
    * - Ones density at +FS/4, 512 cycles
@@ -191,12 +191,12 @@ parameters that the model bench made at the same corner in that run.
      - extracted OTA, modulator
    * - SNDR, -6 dBFS, 8192 cycles
      - 42 dB min
-     - 46.6 dB
-     - tt, 1.20 V, 27 C
+     - 45.8 dB
+     - ff, 1.32 V, 105 C
      - model
    * - SNR, -3 dBFS (stretch)
      - 50 dB min
-     - 51.4 dB
+     - 50.2 dB
      - ff, 1.32 V, 105 C
      - model
    * - Model against transistors at +FS/4
@@ -212,7 +212,11 @@ the counted cycles.
 
 The transistor SNDR is the signal over the in-band integral of the
 first-order noise shape fitted to the bins from the band edge to fs/8, with
-the raw figure of the in-band bins beside it (50.4 dB, and 2.9 dB under the fit in the in-band bins). The plot below
+the raw figure of the in-band bins beside it (49.3 dB, and 1.8 dB under the
+fit in the in-band bins). The run also fails when no lossless first-order
+loop with a DC and a tone input gives the same decisions with a margin of
+-0.04 of a feedback step or more, which catches a leaky integrator that the
+in-band bins do not show. The transistor record reads -0.0015. The plot below
 compares the transistor record with the model's at the same corner. Its
 levels are power per bin, so the model's longer record reads 9 dB lower in
 its noise.
@@ -227,10 +231,11 @@ fitted shape and 47.6 dB from its 16 in-band bins, 1.3 dB under the fit.
 It took 3419 s of analysis time, which is why CI runs the 1024-cycle record.
 
 The model's SNDR moves with its start state and noise seed. At the typical
-corner it reads 46.6 to 48.6 dB (median 47.6 dB) over
-seven start states of vint and five seeds, and it is plotted against the
-input level below, from `make model-sweeps` with the parameters of run E
-(doc/model_sweeps_tt_1p20V_27C.md).
+corner it reads 45.2 to 48.9 dB (median 46.7 dB) over seven start states of
+vint and five seeds, and it is plotted against the input level below, from
+`make model-sweeps` with the parameters that the model bench made at that
+corner in a `signoff sim` run of commit e1b8988, whose circuits and benches
+equal those of run H (doc/model_sweeps_tt_1p20V_27C.md).
 
 .. image:: sndr_level.png
    :width: 70%
@@ -338,7 +343,7 @@ equivalent ones densities, which removes the start and end states. The
 model's SNDR is taken from 8192 cycles with a coherent -6 dBFS tone in bin
 19 (148.4 kHz) and a periodic Hann window, so the band holds 64 bins.
 
-The parameters that the model bench printed at the five corners of run E,
+The parameters that the model bench printed at the five corners of run H,
 with the model's figures from them, are copied below. k is the
 charge-transfer gain, A the OTA's gain at mid-rail, and the offset the
 systematic input offset of the zero-input run.
@@ -361,51 +366,51 @@ systematic input offset of the zero-input run.
      - 59.3
      - 1.58
      - 345
-     - 0.21
-     - 290
-     - 0.026
-     - 46.6
-     - 53.8
+     - 0.22
+     - 1646
+     - 0.030
+     - 45.9
+     - 51.9
    * - ss_1p08V_m40C
      - 0.494
      - 59.7
      - 1.57
      - 284
      - 1.82
-     - 265
-     - 0.036
-     - 47.3
-     - 51.9
+     - 1290
+     - 0.039
+     - 48.2
+     - 52.4
    * - ff_1p32V_105C
      - 0.497
      - 58.0
      - 1.53
      - 383
      - -6.48
-     - 327
-     - 0.175
-     - 49.6
-     - 51.4
+     - 2994
+     - 0.183
+     - 45.8
+     - 50.2
    * - ss_1p08V_105C_poly_bcs
      - 0.489
      - 56.7
      - 1.65
      - 207
-     - 0.76
-     - 308
-     - 0.005
-     - 47.9
-     - 53.4
+     - 0.77
+     - 1765
+     - 0.004
+     - 47.1
+     - 51.7
    * - sf_1p08V_m40C_bcs
      - 0.498
      - 59.5
      - 1.55
      - 373
-     - 2.03
-     - 1059
-     - 0.067
-     - 47.6
-     - 53.6
+     - 2.08
+     - 1413
+     - 0.056
+     - 50.8
+     - 52.2
 
 M6 leaves saturation first when hot at low supply, so the model was also
 run once at slow and at fast transistors at 1.08 V and 105 C with typical
@@ -425,15 +430,15 @@ ff, and at vcm - 0.5 V at both, in a sweep that reaches 0.55 V either side.
      - A at vcm (dB)
      - slew (V/us)
    * - ss, 1.08 V, 105 C
-     - 47.7
-     - 54.0
-     - 0.016
+     - 48.0
+     - 51.9
+     - 0.040
      - 56.7
      - 218
    * - ff, 1.08 V, 105 C
-     - 47.0
-     - 53.3
-     - 0.006
+     - 46.3
+     - 52.3
+     - 0.012
      - 56.3
      - 317
 
@@ -445,24 +450,29 @@ bench at tt, 1.20 V, 27 C with that slip the zero-input offset became
 -21.0 mV, which the model takes in, but the input-dependent part of the
 charge is a gain error that it does not carry: the transistors' density at
 +FS/4 was 0.6019 against the model's 0.5900, 2.39% FS against the limit of
-1% FS, while the model's SNDR stayed at 49.0 dB. The fault run of run E read
-the same 2.39% FS.
+1% FS, while the model's SNDR stayed at 49.0 dB. The fault run of run H read
+2.40% FS.
 
 9. Noise estimate
 =================
 
 ngspice's devices are silent in transient analysis, so the model's noise is
-an estimate from .noise, not a simulated noise. The sampling phase is held
-static and the noise across C1 is integrated from 1 kHz to 100 GHz, all of
-which the sampling folds into the band. The integrating phase is held the
-same way and the noise at vint is integrated and referred to the input by
-k. The model adds the root sum of both to every input sample as white
-Gaussian noise with a fixed seed. The estimate leaves out the correlation
-between the two phases and any noise above 100 GHz. In run E it reads 0.26
-to 0.33 mV rms a sample at four corners and 1.06 mV at sf, 1.08 V, -40 C,
-bcs. Over the 64 bins of the band even the largest leaves the noise about
-58 dB under a -6 dBFS tone, so the model's SNDR is set by its quantization
-noise.
+an estimate from .noise, not a simulated noise. Each phase is held static
+from its own supply ramp, with the operating point checked against the
+ramped state. The noise across C1 in the sampling phase is integrated from
+1 kHz to 100 GHz, all of which the sampling folds into the band, and so is
+the noise at vint in the integrating phase, which is referred to the input
+by k. The model adds the root sum of both to every input sample as white
+Gaussian noise with a fixed seed. In run H it reads 1.29 to 2.99 mV rms a
+sample, the largest at ff, 1.32 V, 105 C. The estimate is pessimistic. The
+integrating phase's part from 1 kHz to 100 kHz comes mostly from the
+leakage noise of S4 into inn and the flicker noise of the vcmi branch,
+which the two phases of the modulator largely cancel, and it is 1.2 of the
+1.5 mV at vint at ff, 1.32 V, 105 C (design note 5.4). Over the 64 bins of
+the band, 2.99 mV leaves the noise 49 dB under a -6 dBFS tone, close to the
+quantization noise, so at that corner the model's SNDR is 45.8 dB against
+49.6 dB in run E (a whole run on commit c00611c), whose noise deck had a
+wrong operating point.
 
 10. From a dual +-1.8 V supply to one 1.2 V supply
 ===================================================
@@ -492,5 +502,5 @@ to 1.32 V as follows.
   with it, so the chain is fed by a 10 uA current into the diode Mb, and
   every current of the OTA is a finger count of that diode.
 - Power. The modulator draws 1.06 mW at tt, 1.20 V, 27 C (spectrum
-  bench, run E), with the OTA at about 0.84 mA of supply current, against
+  bench, run H), with the OTA at about 0.84 mA of supply current, against
   the 1.5 mW of the published OTA alone at +-1.8 V (Table II).

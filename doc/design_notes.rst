@@ -567,6 +567,62 @@ judges a fault only against a row that passes without it, and the phase
 margin still misses at sf, 1.08 V, -40 C, bcs, so the fault is listed in
 signoff/pending until that row passes.
 
+4.10 Systematic offset at ff, 1.32 V, 105 C
+-------------------------------------------
+
+The nominal offset of the offset bench is -6.48 mV at ff, 1.32 V, 105 C,
+bcs with the extracted core (-7.15 mV with --schematic), against +0.22 to
++2.08 mV at the other four corners. Copies of the bench were run at that
+corner with one part changed at a time (scratch runs, `signoff sim` and
+plain ngspice on copies of its decks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Change at ff, 1.32 V, 105 C
+     - Offset (mV)
+   * - none
+     - -6.48
+   * - S3 and S4 ideal switches of 300 ohm
+     - +0.54
+   * - S3 ideal alone, S4 ideal alone
+     - -151.2, +143.7
+   * - PMOS halves of S3 and S4 left out
+     - -16.3
+   * - NMOS halves of S3 and S4 ideal, PMOS halves kept
+     - +9.8
+   * - none, at 27 C and at -40 C
+     - -3.00, -2.36
+   * - S3 and S4 ideal, at 27 C
+     - +0.12
+   * - S1 at twice and three times its width
+     - -3.60, -2.53
+   * - S2 ideal
+     - -7.77
+   * - 50 fF and 100 fF more on the left plate of C1
+     - -4.70, -4.26
+
+The channel charge of S3 and S4 alone would each give about 150 mV of
+offset, and the two cancel to within about 5%. The rest is the offset. At
+ff the NMOS halves leave the larger part and the offset is negative, while
+at ss and sf the PMOS halves do. With both switches ideal the offset is
++0.24 to +0.72 mV at the five corners. The share of S3's charge that stays
+on C1 when it opens depends on how firmly S1 holds the left plate, so a
+wider S1 moves every corner towards the ideal-switch figure. DC leakage
+into inn and the right plate (0.26 nA in phase 1 and 3.08 nA in phase 2 at
+105 C) accounts for -0.26 mV. The amplifier's own input offset at mid-rail
+output is +0.29 to +0.90 mV at the corners tried, of the opposite sign, and
+moves by about -1.3 mV per volt of output, so its finite gain over the
+levels that vint visits adds about 0.2 mV either way.
+
+No fix was adopted. A wider S1 halves the offset at twice the width but
+loads p1d and p1d_n, whose drivers in clock_gen and the non-overlap rows
+were not checked with it. Shorter NMOS halves of S3 and S4, with less
+charge, put S3's on-resistance at ss, 1.08 V, -40 C over 2 kohm (2.36 kohm
+at 7/0.35 um). The offset stays as stated, 8.5 mV inside the limit of
+15 mV, and the model takes it from its zero-input run at each corner.
+
 5. Model
 ========
 
@@ -693,6 +749,14 @@ held three rows with one printed time, which the record reader refused.
 Each layout build now has its own temporary folder, and the reader keeps
 the last of equal times (tests/test_records.py).
 
+Run H, the same on a clean clone of commit 63e47e8 with both mended, passed
+(exit 0, SIGNOFF OPEN with only pending rows failing) in 1879 s, 31
+minutes, while up to three scratch ngspice runs of the offset study of note
+4.10 shared the machine for most of it. The spec check of signoff/sdm.toml
+took 1740 s, the spectrum run 920 s and each modulator run 535 to 561 s of
+analysis time. That meets the aim of about 30 minutes on 8 cores, so the
+run-time item is closed.
+
 5.4 Bench traps of the model decks
 ----------------------------------
 
@@ -760,7 +824,9 @@ of run E with one instance a finger (55.598 degrees at sf, 1.08 V, -40 C,
 bcs and 7.485 ns at ss, 1.08 V, 105 C, poly bcs), and the 512-cycle
 modulator run at tt, 1.20 V, 27 C took 420 s of analysis time against 915
 to 962 s a corner in run E. The names also let device probes reach the
-extracted core.
+extracted core: a copy of ota_ac read Vds of M1 through
+@n.xdut.xm1.nsg13_lv_nmos[vds] as 201.9 mV at tt, 1.20 V, 27 C, the figure
+that the labelled nets give.
 
 The offset sigma moved. Run E, with one instance a finger, read 1.70 to
 1.88 mV over 16 samples at the three corners that the row names, and run G

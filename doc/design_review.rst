@@ -258,13 +258,14 @@ the drawn OTA core, "schematic" one on the netlist with estimated wire loads.
      - Nominal input offset of -7.1 mV at ff, 1.32 V, 105 C, against +0.6 mV
        at typical.
      - erodes margin
-     - Stated, not fixed. Over the 40 crossings the offset goes negative
-       with fast NMOS, high supply and small MIM values, and is -2.0 mV at
-       ff, 1.32 V, -40 C, bcs, so the charge of the NMOS halves of S3 and S4
-       that no longer cancels is the larger part, and leakage when hot
-       the smaller. That reading comes from the before table only; no run
-       separated the two.
-     - offset_nominal (within 15 mV) at every corner; the crossings tables.
+     - Cause found and stated, not fixed (design note 4.10). It is the part
+       of the channel charge of S3 and S4 that does not cancel: with both
+       switches ideal the offset is +0.5 mV there and +0.2 to +0.7 mV at the
+       five corners, while leakage, the amplifier's own offset and its
+       finite gain together give under 1 mV. The model carries the offset
+       from its zero-input run.
+     - offset_nominal (within 15 mV) at every corner; the crossings tables;
+       the scratch runs of design note 4.10.
    * - V6
      - The modulator at typical with -0.75 FS at its input stopped at 7.28 us
        with a time step too small at vdd.

@@ -78,7 +78,7 @@ def spectra(spec, doc, run):
     save(figure, doc / "spectrum.png", f"{run}: spectrum bench and model bench at {TYPICAL}")
 
 
-def sndr_level(sweeps, doc, run):
+def sndr_level(sweeps, doc):
     table = np.loadtxt(sweeps / "sndr_level.txt")
     figure, axis = plt.subplots(figsize=(5.2, 3.4))
     axis.plot(table[:, 0], table[:, 1], "o-", ms=3, label="SNDR")
@@ -88,7 +88,9 @@ def sndr_level(sweeps, doc, run):
     axis.set_ylabel("dB in 500 kHz")
     axis.set_title("Model SNDR against input level, typical corner")
     axis.legend(fontsize=7)
-    save(figure, doc / "sndr_level.png", f"{run}: model, make model-sweeps at {TYPICAL}")
+    # The sweep records name their own source run, not the run of the others
+    save(figure, doc / "sndr_level.png",
+         f"model, make model-sweeps at {TYPICAL}, source in doc/model_sweeps_{TYPICAL}.md")
 
 
 def integrator_step(spec, doc, run):
@@ -158,7 +160,7 @@ def main(argv):
     offsets(spec, doc, run)
     sweeps = Path("build/model_sweeps") / TYPICAL
     if (sweeps / "sndr_level.txt").exists():
-        sndr_level(sweeps, doc, run)
+        sndr_level(sweeps, doc)
     else:
         print(f"no {sweeps / 'sndr_level.txt'}: run make model-sweeps for the level plot")
 

@@ -44,10 +44,11 @@ Each block is one hand-written SPICE subcircuit in `cells/`. `ota`,
 ## Results
 
 The table gives the worst figure of each row of the specification over the
-corners that the row names, from run E, one whole run of `.ci/run` (`make
-test`) on a clean clone of commit c00611c with an empty HOME. Every bench
-simulates the drawn OTA core from its extraction and the other blocks from
-their schematics. "Extracted" marks a transistor figure with the drawn core,
+corners that the row names, from run H, one whole run of `.ci/run` (`make
+test`) on a clean clone of commit 63e47e8 with an empty HOME, which took 31
+minutes on 8 cores. Every bench simulates the drawn OTA core from its
+extraction, with the parallel fingers of each device merged, and the other
+blocks from their schematics. "Extracted" marks a transistor figure with the drawn core,
 "model" a figure of the behavioural model with the parameters that the
 model bench made at that corner in the same run.
 
@@ -57,13 +58,13 @@ model bench made at that corner in the same run.
 | OTA unity-gain bandwidth into 0.4 pF | 200 MHz min | 348 MHz | ss, 1.08 V, 105 C, poly bcs | extracted, ota_ac |
 | OTA phase margin into 0.4 pF | 60 deg min | 55.6 deg (missed) | sf, 1.08 V, -40 C, bcs | extracted, ota_ac |
 | Integrator settling to 1% | 7 ns max | 7.48 ns (missed) | ss, 1.08 V, 105 C, poly bcs | extracted OTA, integrator_step |
-| Input offset sigma, 16 samples | 5 mV max | 1.88 mV | ff, 1.32 V, 105 C | extracted OTA, offset, 48 samples at three corners |
+| Input offset sigma, 16 samples | 5 mV max | 3.61 mV | ff, 1.32 V, 105 C | extracted OTA, offset, 48 samples at three corners |
 | Power at typical | 1.5 mW max | 1.06 mW | tt, 1.20 V, 27 C | extracted OTA, spectrum |
-| SNDR, -6 dBFS, 500 kHz band, transistors | 42 dB min | 49.3 dB (raw in-band bins 50.4 dB) | tt, 1.20 V, 27 C | extracted OTA, spectrum, 1024 counted cycles, fitted noise shape |
+| SNDR, -6 dBFS, 500 kHz band, transistors | 42 dB min | 49.2 dB (raw in-band bins 49.3 dB) | tt, 1.20 V, 27 C | extracted OTA, spectrum, 1024 counted cycles, fitted noise shape |
 | SNDR, -6 dBFS, transistors, 2048 cycles, run once | 42 dB min | 48.9 dB (raw in-band bins 47.6 dB) | tt, 1.20 V, 27 C | extracted OTA, `make long-spectrum` on the sources of commit c00611c (doc/long_spectrum.md), not in CI |
 | Ones density at +FS/4, 512 cycles | 0.600 to 0.650 | 0.615 to 0.629 | ff, 1.32 V, 105 C and ss, 1.08 V, -40 C | extracted OTA, modulator, all five corners |
-| SNDR, -6 dBFS, from the model | 42 dB min | 46.6 dB, 46.6 to 49.6 over the corners | tt, 1.20 V, 27 C | model |
-| SNR, -3 dBFS, from the model (stretch) | 50 dB min | 51.4 dB | ff, 1.32 V, 105 C | model |
+| SNDR, -6 dBFS, from the model | 42 dB min | 45.8 dB, 45.8 to 50.8 over the corners | ff, 1.32 V, 105 C | model |
+| SNR, -3 dBFS, from the model (stretch) | 50 dB min | 50.2 dB | ff, 1.32 V, 105 C | model |
 | Model against transistors, +FS/4, 512 cycles | 1% FS max | 0.18% FS | ff, 1.32 V, 105 C | model and extracted OTA, model bench |
 
 The drawn core passes DRC and LVS, and the project's own check of LU.b and
@@ -72,8 +73,13 @@ patch in `tests/faults/` that signoff applies to a copy, are caught: a
 Via1 left out of the layout (LVS of `signoff/ota.toml`), the clock NOR held
 off by p2 in place of p2d (nonoverlap_21 of `signoff/sdm.toml`), and the
 input switch S1 and the right-plate switch S3 on swapped phases (the model
-against the transistors, 2.39% FS in run E, in `signoff/model_fault.toml`, which
-holds the model bench at the typical corner and runs beside the others). The datasheet (doc/datasheet.rst)
+against the transistors, 2.40% FS in run H, in `signoff/model_fault.toml`, which
+holds the model bench at the typical corner and runs beside the others). A
+fourth, M8's gate on vdd in place of the replica node, lowers the phase
+margin of the extracted core to 47.1 to 58.8 degrees at every point (a
+scratch run of the patched netlists, design note 4.9); it is
+planted in `signoff/ota.toml`, and signoff will judge it once the margin
+passes without it, so it stands in `signoff/pending`. The datasheet (doc/datasheet.rst)
 has the other figures, the model's spread over start states and its long
 records.
 
