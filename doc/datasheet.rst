@@ -457,22 +457,23 @@ charge is a gain error that it does not carry: the transistors' density at
 =================
 
 ngspice's devices are silent in transient analysis, so the model's noise is
-an estimate from .noise, not a simulated noise. Each phase is held static
-from its own supply ramp, with the operating point checked against the
-ramped state. The noise across C1 in the sampling phase is integrated from
-1 kHz to 100 GHz, all of which the sampling folds into the band, and so is
-the noise at vint in the integrating phase, which is referred to the input
-by k. The model adds the root sum of both to every input sample as white
-Gaussian noise with a fixed seed. In run H it reads 1.29 to 2.99 mV rms a
-sample, the largest at ff, 1.32 V, 105 C. The estimate is pessimistic. The
-integrating phase's part from 1 kHz to 100 kHz comes mostly from the
-leakage noise of S4 into inn and the flicker noise of the vcmi branch,
-which the two phases of the modulator largely cancel, and it is 1.2 of the
-1.5 mV at vint at ff, 1.32 V, 105 C (design note 5.4). Over the 64 bins of
-the band, 2.99 mV leaves the noise 49 dB under a -6 dBFS tone, close to the
-quantization noise, so at that corner the model's SNDR is 45.8 dB against
-49.6 dB in run E (a whole run on commit c00611c), whose noise deck had a
-wrong operating point.
+an estimate from .noise, not a simulated noise. The circuit ramps up with
+its switches held in the sampling phase, and the operating point of each
+phase is checked against the ramped state. The noise across C1 in the
+sampling phase is integrated from 1 kHz to 100 GHz, all of which the
+sampling folds into the band, and so is the noise at vint in the
+integrating phase, which is referred to the input by k. The model adds the
+root sum of both to every input sample as white Gaussian noise with a fixed
+seed. In run H it reads 1.29 to 2.99 mV rms a sample, the largest at ff,
+1.32 V, 105 C. The estimate is pessimistic. The integrating phase's part
+from 1 kHz to 100 kHz comes mostly from the gate and junction leakage noise
+of S4 into inn and the flicker noise of the vcmi branch, which the two
+phases of the modulator largely cancel, and it is 1.2 of the 1.5 mV at vint
+at ff, 1.32 V, 105 C (design note 5.4). Over the 64 bins of the band, 2.99
+mV leaves the noise 49 dB under a -6 dBFS tone, close to the quantization
+noise, so at that corner the model's SNDR is 45.8 dB against 49.6 dB in run
+E (a whole run on commit c00611c), whose noise deck had a wrong operating
+point.
 
 10. From a dual +-1.8 V supply to one 1.2 V supply
 ===================================================
