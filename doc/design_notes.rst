@@ -756,6 +756,10 @@ minutes, while up to three scratch ngspice runs of the offset study of note
 took 1740 s, the spectrum run 920 s and each modulator run 535 to 561 s of
 analysis time. That meets the aim of about 30 minutes on 8 cores, so the
 run-time item is closed.
+Run I, the same on a clean clone of commit ac4205a (documents, plots and
+comments changed against run H) with nothing else on the machine, took
+1746 s, 29 minutes, with the same verdicts and a spec table equal to run
+H's.
 
 5.4 Bench traps of the model decks
 ----------------------------------
