@@ -289,6 +289,17 @@ S3 closes and recovers with about 2.5 ns, and the opening of S3 kicks it by
 another 12 mV at the start of phase 2. The step then carries a slow tail of
 about 4 mV, which crosses the 1% band late whenever the fast part overshoots.
 
+One more trial was run on the merged extraction of note 5.5. At tt, 1.20 V,
+27 C the step crosses zero error at about 4.5 ns, undershoots by about 1%
+and returns with a time constant of several nanoseconds, which fits the
+kick that vcmi takes when S3 opens (above). The vcmi decoupling CD1 was
+changed in copies of the netlist and the schematic, and integrator_step
+was run at the five corners and three temperatures. Sides of 9 and 12 um
+(about 0.12 and 0.22 pF, scaled from 0.49 pF at 18 um) put the longest
+step at 8.73 and 8.67 ns (ff, 1.32 V, 105 C, rising step), and a side of
+24 um (about 0.86 pF) at 8.15 ns (tt, 1.20 V, 27 C, falling step), against
+7.485 ns with the drawn 18 um. CD1 was left as drawn.
+
 4.2 Phase margin at the cold crossings
 --------------------------------------
 
@@ -787,8 +798,9 @@ H's.
   Holding the servo between the rails removed it at the five corners
   (distances under 0.001 mV in both phases). Node sets alone did not: they
   cured the hot corners and left both cold ones in the same state.
-- At the true operating point the noise of the second phase is much larger:
-  at ff, 1.32 V, 105 C 1.47 mV at vint against 0.11 mV, and 0.43 mV across
+- At the true operating point the noise of the second phase is much larger.
+  Scratch runs of the noise deck alone with the extracted core read, at ff,
+  1.32 V, 105 C, 1.47 mV at vint against 0.11 mV, and 0.43 mV across
   C1 against 0.25 mV. From 1 kHz to 100 kHz alone the second phase gives
   1.18 mV. At 1 kHz the largest parts are the gate and junction leakage
   noise of S4N and S4P, a current into inn that Cf integrates, and the
@@ -831,6 +843,12 @@ to 962 s a corner in run E. The names also let device probes reach the
 extracted core: a copy of ota_ac read Vds of M1 through
 @n.xdut.xm1.nsg13_lv_nmos[vds] as 201.9 mV at tt, 1.20 V, 27 C, the figure
 that the labelled nets give.
+
+`make pex` runs `signoff extract` into a fixed folder, so two make targets
+that both rebuild the extraction must not start at once: `make model-hot`
+and `make model-sweeps` started together after a layout change, and the
+second stopped with "another run is using build/signoff/ota.extract.ota".
+It was started again once the first had built the netlist.
 
 The offset sigma moved. Run E, with one instance a finger, read 1.70 to
 1.88 mV over 16 samples at the three corners that the row names, and run G

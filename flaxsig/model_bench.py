@@ -277,8 +277,8 @@ def main():
     step = step_parameters(record.time, record.values[:, 0], record.values[:, 1], vdd)
 
     output = run("noise", "benches/model/noise.sp")
-    noise_startup = max(ramped_state(output, "noise_startup_mv"),
-                        ramped_state(output, "noise_phase2_mv"))
+    noise_startup = ramped_state(output, "noise_startup_mv")
+    noise_phase2 = ramped_state(output, "noise_phase2_mv")
     noise = noise_rms(printed(output, "noise_sample_v"), printed(output, "noise_transfer_v"),
                       step["gain"])
 
@@ -310,6 +310,7 @@ def main():
     # figures
     show("gain_startup_mv", gain_startup)
     show("noise_startup_mv", noise_startup)
+    show("noise_phase2_mv", noise_phase2)
     show("offset_mv", 1e3 * offset)
     show("cmp_offset_mv", 1e3 * cmp_offset)
     show("cmp_hysteresis_mv", 1e3 * cmp_hysteresis)
