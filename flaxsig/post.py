@@ -8,7 +8,10 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from flaxsig.bitstream import equivalent_input, ones_density
+from flaxsig.loopgain import margins, tian
 from flaxsig.records import bits_from_q, crossings, read_ac_wrdata, read_wrdata, sample
 from flaxsig.settling import settle_time
 from flaxsig.spectrum import MIN_LOOP_MARGIN, RAW_OVER_FIT_DB, shaped_sndr
@@ -19,6 +22,7 @@ FS        = 1.0 / PERIOD
 BAND      = 500e3
 STROBE    = 0.5e-9
 HOLD_END  = 0.5e-9
+GAIN1     = 0.25
 
 
 def run_folder():
@@ -65,18 +69,31 @@ def ota_ac(folder):
     show("rz_gm6_technique", technique_rz_gm6(result.c_out_per_cc, result.c_x_per_cc))
 
 
+def loops2(folder):
+    """Unity-gain frequency and phase margin of each integrator of sdm2 in
+    each phase, and the least margin of each."""
+    for loop in (1, 2):
+        least = []
+        for phase in (2, 1):
+            freq, (v_return, v_drive, _) = read_ac_wrdata(folder / f"loop{loop}_v_p{phase}.txt", 3)
+            freq_i, (_, _, i_probe) = read_ac_wrdata(folder / f"loop{loop}_i_p{phase}.txt", 3)
+            if not np.array_equal(freq, freq_i):
+                raise ValueError(f"the two sweeps of loop {loop} in phase {phase} differ")
+            ugb, margin = margins(freq, tian(v_return, v_drive, i_probe))
+            show(f"loop{loop}_p{phase}_ugb_mhz", 1e-6 * ugb)
+            show(f"loop{loop}_p{phase}_pm_deg", margin)
+            least.append(margin)
+        show(f"loop{loop}_pm_deg", min(least))
+
+
 # ----------------------------------------------------------------------------
 # Integrator step
 # ----------------------------------------------------------------------------
 
-def integrator_step(folder, vdd):
-    """Settling of the two held phase-2 steps and the worse of them."""
-    record = read_wrdata(folder / "integrator_step.txt")
-    t, vint, p2 = record.time, record.values[:, 0], record.values[:, 1]
+def held_steps(t, vint, p2, vdd, prefix=""):
+    """Settling of the two held phase-2 steps, the last two rises of p2."""
     starts = crossings(t, p2, vdd / 2, rising=True)
     ends = crossings(t, p2, vdd / 2, rising=False)
-
-    # The two held phases are the last two rises of p2
     if starts.size < 2:
         raise ValueError("fewer than two phase-2 rises in the record")
     times = []
@@ -87,9 +104,23 @@ def integrator_step(folder, vdd):
         step = (sample(t, vint, [stop]) - sample(t, vint, [start]))[0]
         sense = "rise" if step > 0 else "fall"
         times.append(settle_time(t[keep], vint[keep], start))
-        show(f"step_{sense}_mv", 1e3 * step)
-        show(f"settle_{sense}_ns", 1e9 * times[-1])
-    show("settle_ns", 1e9 * max(times))
+        show(f"{prefix}step_{sense}_mv", 1e3 * step)
+        show(f"{prefix}settle_{sense}_ns", 1e9 * times[-1])
+    show(f"{prefix}settle_ns", 1e9 * max(times))
+
+
+def integrator_step(folder, vdd):
+    """Settling of the two held phase-2 steps and the worse of them."""
+    record = read_wrdata(folder / "integrator_step.txt")
+    held_steps(record.time, record.values[:, 0], record.values[:, 1], vdd)
+
+
+def steps2(folder, vdd):
+    """Held steps of both integrators of sdm2, each against its own phase 2."""
+    record = read_wrdata(folder / "steps2.txt")
+    t, (vint1, p2, vint2, q2) = record.time, record.values.T
+    held_steps(t, vint1, p2, vdd, "int1_")
+    held_steps(t, vint2, q2, vdd, "int2_")
 
 
 # ----------------------------------------------------------------------------
@@ -119,6 +150,13 @@ def modulator(folder, vdd, first, count):
     bits, vint_at = decisions(folder, "modulator.txt", vdd, first, count)
     show("density", ones_density(bits))
     show("input_mv", 1e3 * equivalent_input(bits, vint_at[0], vint_at[-1]))
+
+
+def modulator2(folder, vdd, first, count):
+    """Density of the second-order loop, balanced by the first integrator."""
+    bits, vint1_at = decisions(folder, "modulator2.txt", vdd, first, count)
+    show("density", ones_density(bits))
+    show("input_mv", 1e3 * equivalent_input(bits, vint1_at[0], vint1_at[-1], gain=GAIN1))
 
 
 def offset(folder, vdd, first, count):
@@ -153,8 +191,8 @@ def spectrum(folder, vdd, first, count, tone_bin):
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    usage = ("usage: python3 -m flaxsig.post ota_ac|integrator_step\n"
-             "       python3 -m flaxsig.post modulator|offset FIRST_NS COUNT\n"
+    usage = ("usage: python3 -m flaxsig.post ota_ac|loops2|integrator_step|steps2\n"
+             "       python3 -m flaxsig.post modulator|modulator2|offset FIRST_NS COUNT\n"
              "       python3 -m flaxsig.post spectrum FIRST_NS COUNT TONE_BIN")
     if len(argv) < 2:
         raise SystemExit(usage)
@@ -164,9 +202,14 @@ def main(argv):
         ota_ac(folder)
     elif bench == "integrator_step" and not numbers:
         integrator_step(folder, vdd)
-    elif bench in ("modulator", "offset") and len(numbers) == 2:
+    elif bench == "loops2" and not numbers:
+        loops2(folder)
+    elif bench == "steps2" and not numbers:
+        steps2(folder, vdd)
+    elif bench in ("modulator", "modulator2", "offset") and len(numbers) == 2:
         first, count = float(numbers[0]) * 1e-9, int(numbers[1])
-        {"modulator": modulator, "offset": offset}[bench](folder, vdd, first, count)
+        {"modulator": modulator, "modulator2": modulator2,
+         "offset": offset}[bench](folder, vdd, first, count)
     elif bench == "spectrum" and len(numbers) == 3:
         spectrum(folder, vdd, float(numbers[0]) * 1e-9, int(numbers[1]), int(numbers[2]))
     else:
