@@ -70,7 +70,8 @@ def ideal(**overrides):
 # Checks
 # ----------------------------------------------------------------------------
 
-def _finite(name, value):
+def check_finite(name, value):
+    """Return value as a float, raising ValueError unless it is a finite number."""
     if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
         raise ValueError(f"{name} must be a number, got {value!r}")
     value = float(value)
@@ -79,10 +80,32 @@ def _finite(name, value):
     return value
 
 
-def _integer(name, value):
+def check_integer(name, value):
+    """Return value as an int, raising ValueError unless it is an integer."""
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
         raise ValueError(f"{name} must be an integer, got {value!r}")
     return int(value)
+
+
+def check_gain_table(name, rows):
+    """Return rows as a tuple of float (vout, gain) pairs.
+
+    Raises ValueError for a row that is not a pair of finite numbers, a
+    gain that is not positive, no row at all, or two rows at one level.
+    """
+    checked = []
+    for row in rows:
+        if len(row) != 2:
+            raise ValueError(f"{name} row {row!r} must be a (vout, gain) pair")
+        vout, gain = check_finite(f"{name} vout", row[0]), check_finite(f"{name} gain", row[1])
+        if gain <= 0.0:
+            raise ValueError(f"{name} gain must be positive, got {gain} at {vout} V")
+        checked.append((vout, gain))
+    if not checked:
+        raise ValueError(f"at least one {name} row is needed")
+    if len({vout for vout, _ in checked}) != len(checked):
+        raise ValueError(f"two {name} rows at the same output level")
+    return tuple(checked)
 
 
 def check_params(params):
@@ -102,7 +125,8 @@ def check_params(params):
     values = {}
     for name in SCALAR_KEYS:
         value = getattr(params, name)
-        values[name] = _integer(name, value) if name in INTEGER_KEYS else _finite(name, value)
+        values[name] = (check_integer(name, value) if name in INTEGER_KEYS
+                        else check_finite(name, value))
     if values["q0"] not in (0, 1):
         raise ValueError(f"q0 must be 0 or 1, got {values['q0']}")
     if not -2**31 <= values["seed"] < 2**31:
@@ -115,29 +139,18 @@ def check_params(params):
             raise ValueError(f"{name} must not be negative, got {values[name]}")
     if values["vint_min"] >= values["vint_max"]:
         raise ValueError("vint_min must lie below vint_max")
-    rows = []
-    for row in params.ota_gain:
-        if len(row) != 2:
-            raise ValueError(f"ota_gain row {row!r} must be a (vout, gain) pair")
-        vout, gain = _finite("ota_gain vout", row[0]), _finite("ota_gain gain", row[1])
-        if gain <= 0.0:
-            raise ValueError(f"ota_gain gain must be positive, got {gain} at {vout} V")
-        rows.append((vout, gain))
-    if not rows:
-        raise ValueError("at least one ota_gain row is needed")
-    if len({vout for vout, _ in rows}) != len(rows):
-        raise ValueError("two ota_gain rows at the same output level")
-    return ModelParams(**values, ota_gain=tuple(rows))
+    return ModelParams(**values, ota_gain=check_gain_table("ota_gain", params.ota_gain))
 
 
-def _check_stimulus(cycles, dc, amplitude, tone_bin):
-    cycles, tone_bin = _integer("cycles", cycles), _integer("tone_bin", tone_bin)
+def check_stimulus(cycles, dc, amplitude, tone_bin):
+    """Return the stimulus as a dict of plain numbers, raising ValueError for a bad value."""
+    cycles, tone_bin = check_integer("cycles", cycles), check_integer("tone_bin", tone_bin)
     if cycles < 1:
         raise ValueError(f"cycles must be positive, got {cycles}")
     if tone_bin < 0:
         raise ValueError(f"tone_bin must not be negative, got {tone_bin}")
-    return {"cycles": cycles, "dc": _finite("dc", dc),
-            "amplitude": _finite("amplitude", amplitude), "tone_bin": tone_bin}
+    return {"cycles": cycles, "dc": check_finite("dc", dc),
+            "amplitude": check_finite("amplitude", amplitude), "tone_bin": tone_bin}
 
 
 # ----------------------------------------------------------------------------
@@ -147,7 +160,7 @@ def _check_stimulus(cycles, dc, amplitude, tone_bin):
 def write_params(path, params, cycles, dc=0.0, amplitude=0.0, tone_bin=0):
     """Write params (see check_params) and the stimulus to a file, after checking both."""
     params = check_params(params)
-    stimulus = _check_stimulus(cycles, dc, amplitude, tone_bin)
+    stimulus = check_stimulus(cycles, dc, amplitude, tone_bin)
     lines = ["# flaxsig model parameters, SI units, volts about vcm"]
     lines += [f"{name} {value!r}" for name, value in asdict(params).items()
               if name != "ota_gain"]
@@ -157,20 +170,19 @@ def write_params(path, params, cycles, dc=0.0, amplitude=0.0, tone_bin=0):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_params(path):
-    """Return (params, stimulus) from a parameter file.
+def read_keys(path, scalar_keys, integer_keys, table_keys):
+    """Return (values, tables) from a parameter file.
 
-    stimulus is a dict with cycles, dc, amplitude and tone_bin. Raises
-    ValueError for a missing file, an unknown, repeated or missing key, a
-    value that is not a finite number (or an integer where one is needed),
-    no ota_gain row, or any value that check_params refuses.
+    values maps each of scalar_keys to its number, an int for integer_keys
+    and a float otherwise. tables maps each of table_keys to the list of its
+    (vout, gain) rows in file order. Raises ValueError for a missing file,
+    an unknown, repeated or missing key, or a value that is not a number
+    (or not an integer where one is needed). Ranges are left to the caller.
     """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"no parameter file {path}")
-    integer_keys = INTEGER_KEYS + ("cycles", "tone_bin")
-    known = SCALAR_KEYS + STIMULUS_KEYS
-    values, rows = {}, []
+    values, tables = {}, {key: [] for key in table_keys}
     for number, raw in enumerate(path.read_text().splitlines(), start=1):
         words = raw.split("#", 1)[0].split()
         if not words:
@@ -178,14 +190,14 @@ def read_params(path):
         where = f"{path} line {number}"
         key, args = words[0], words[1:]
         try:
-            if key == "ota_gain":
+            if key in tables:
                 if len(args) != 2:
-                    raise ValueError("ota_gain needs VOUT and GAIN")
+                    raise ValueError(f"{key} needs VOUT and GAIN")
                 if "_" in args[0] + args[1]:
                     raise ValueError(f"bad number in {args!r}")
-                rows.append((float(args[0]), float(args[1])))
+                tables[key].append((float(args[0]), float(args[1])))
                 continue
-            if key not in known:
+            if key not in scalar_keys:
                 raise ValueError(f"unknown key {key!r}")
             if key in values:
                 raise ValueError(f"{key!r} given twice")
@@ -196,12 +208,25 @@ def read_params(path):
             values[key] = int(args[0]) if key in integer_keys else float(args[0])
         except ValueError as error:
             raise ValueError(f"{where}: {error}") from None
-    missing = [key for key in known if key not in values]
+    missing = [key for key in scalar_keys if key not in values]
     if missing:
         raise ValueError(f"{path}: missing keys {', '.join(missing)}")
+    return values, tables
+
+
+def read_params(path):
+    """Return (params, stimulus) from a parameter file.
+
+    stimulus is a dict with cycles, dc, amplitude and tone_bin. Raises
+    ValueError for a missing file, an unknown, repeated or missing key, a
+    value that is not a finite number (or an integer where one is needed),
+    no ota_gain row, or any value that check_params refuses.
+    """
+    values, tables = read_keys(path, SCALAR_KEYS + STIMULUS_KEYS,
+                               INTEGER_KEYS + ("cycles", "tone_bin"), ("ota_gain",))
     params = check_params(ModelParams(**{k: values[k] for k in SCALAR_KEYS},
-                                      ota_gain=tuple(rows)))
-    stimulus = _check_stimulus(*(values[k] for k in STIMULUS_KEYS))
+                                      ota_gain=tuple(tables["ota_gain"])))
+    stimulus = check_stimulus(*(values[k] for k in STIMULUS_KEYS))
     return params, stimulus
 
 
@@ -209,17 +234,17 @@ def read_params(path):
 # Runs
 # ----------------------------------------------------------------------------
 
-def compile_model(workdir):
-    """Compile the model into workdir/sdm.vvp unless it is newer than the sources."""
+def compile_sources(workdir, sources, image_name):
+    """Compile sources into workdir/image_name unless the image is newer than all of them."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise RuntimeError("iverilog and vvp (Icarus Verilog) are needed on PATH "
                            "to run the model")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    image = workdir / "sdm.vvp"
-    if image.is_file() and all(image.stat().st_mtime >= s.stat().st_mtime for s in SOURCES):
+    image = workdir / image_name
+    if image.is_file() and all(image.stat().st_mtime >= s.stat().st_mtime for s in sources):
         return image
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
                             capture_output=True, text=True)
     if result.returncode != 0:
         image.unlink(missing_ok=True)
@@ -227,8 +252,18 @@ def compile_model(workdir):
     return image
 
 
-def read_output(path, cycles):
-    """Return (bits, vint) from a model output file of exactly `cycles` lines."""
+def compile_model(workdir):
+    """Compile the model into workdir/sdm.vvp unless it is newer than the sources."""
+    return compile_sources(workdir, SOURCES, "sdm.vvp")
+
+
+def read_columns(path, cycles, states):
+    """Return (bits, values) from a model output file of exactly `cycles` lines.
+
+    Each line holds the decision (0 or 1) and `states` finite numbers.
+    values has the shape (cycles, states). Raises RuntimeError for a
+    missing, short, long or garbled file.
+    """
     path = Path(path)
     if not path.is_file():
         raise RuntimeError(f"no model output {path}")
@@ -236,18 +271,40 @@ def read_output(path, cycles):
     if len(lines) != cycles:
         raise RuntimeError(f"{path} has {len(lines)} lines, {cycles} expected")
     bits = np.empty(cycles, dtype=np.int8)
-    vint = np.empty(cycles)
+    values = np.empty((cycles, states))
     for k, line in enumerate(lines):
         words = line.split()
         try:
-            if len(words) != 2 or words[0] not in ("0", "1"):
+            if len(words) != states + 1 or words[0] not in ("0", "1"):
                 raise ValueError
-            bits[k], vint[k] = int(words[0]), float(words[1])
+            bits[k] = int(words[0])
+            values[k] = [float(word) for word in words[1:]]
         except ValueError:
             raise RuntimeError(f"{path} line {k + 1} is garbled: {line!r}") from None
-        if not math.isfinite(vint[k]):
-            raise RuntimeError(f"{path} line {k + 1} holds a non-finite vint")
-    return bits, vint
+        if not np.all(np.isfinite(values[k])):
+            raise RuntimeError(f"{path} line {k + 1} holds a non-finite state")
+    return bits, values
+
+
+def read_output(path, cycles):
+    """Return (bits, vint) from a model output file of exactly `cycles` lines."""
+    bits, values = read_columns(path, cycles, 1)
+    return bits, values[:, 0]
+
+
+def run_image(image, param_file, out):
+    """Run a compiled testbench on a parameter file, writing its output to out.
+
+    Raises RuntimeError if vvp exits non-zero.
+    """
+    out = Path(out)
+    out.unlink(missing_ok=True)
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={Path(param_file).resolve()}",
+                             f"+out={out}"], capture_output=True, text=True,
+                            cwd=out.parent)
+    if result.returncode != 0:
+        raise RuntimeError(f"vvp exited with {result.returncode}:\n"
+                           f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
 
 
 def run_file(param_file, workdir, cycles):
@@ -259,13 +316,7 @@ def run_file(param_file, workdir, cycles):
     workdir = Path(workdir).resolve()
     image = compile_model(workdir)
     out = workdir / OUT_NAME
-    out.unlink(missing_ok=True)
-    result = subprocess.run(["vvp", "-n", str(image), f"+params={Path(param_file).resolve()}",
-                             f"+out={out}"], capture_output=True, text=True,
-                            cwd=workdir)
-    if result.returncode != 0:
-        raise RuntimeError(f"vvp exited with {result.returncode}:\n"
-                           f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    run_image(image, param_file, out)
     return read_output(out, cycles)
 
 

@@ -155,8 +155,8 @@ run since the step limit at the strobe came in.
 | `layout/` | klayout.db script of the OTA core, its picture, the rule script (LU.b and wide-metal spacing) and the finger merge of the extraction |
 | `crossings/` | configurations run at every crossing of the ranges, outside CI |
 | `benches/` | ngspice decks, one a figure group; `benches/model/` holds the block decks of the model bench |
-| `model/` | real-number SystemVerilog model of the modulator and its file-driven testbench |
-| `flaxsig/` | measurement code (records, settling, bitstream, spectrum, compensation zero and pole), the post scripts of the benches, the model runner, the model bench and the plot script |
+| `model/` | real-number SystemVerilog models of the first-order modulator and of the second-order loop (sdm2), each with its file-driven testbench |
+| `flaxsig/` | measurement code (records, settling, bitstream, spectrum, compensation zero and pole), the post scripts of the benches, the runners of both models with the overload recovery of the second-order loop, the model bench and the plot script |
 | `tests/` | pytest of the measurement code and the layout rule script; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configurations (the modulator, the drawn OTA core, the model's planted fault), the locked limits and the pending list |
 | `doc/` | datasheet, design review record, design notes and generated tables |
