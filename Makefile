@@ -14,7 +14,7 @@ LABEL   ?= after
 # KLayout registers the kit's PCells (library SG13_dev) from this path
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all spectrum setup test pytest signoff layout pex picture crossings low-input model-sweeps model-hot long-spectrum plots clean
+.PHONY: all spectrum setup test pytest signoff layout pex picture crossings low-input model-sweeps model-hot long-spectrum sdm2-long plots clean
 
 # Main job: the whole modulator at +FS/4 at the typical corner
 all: setup layout pex
@@ -123,6 +123,11 @@ model-hot: setup layout pex
 # The transistor spectrum over 2048 counted cycles at typical
 long-spectrum: setup layout pex
 	$(call record,long_spectrum,1,spectrum,run.log post.log,Figures of each run)
+
+# sdm2 on transistors: the spectrum at typical over 1024 counted cycles and
+# the density over 512 at the other corners
+sdm2-long: setup layout pex
+	$(call record,sdm2_long,$(JOBS),*,run.log post.log,Figures of each run)
 
 # Datasheet plots from a whole run; RUN names it in every caption
 SPEC ?= build/signoff/sdm/spec

@@ -15,7 +15,6 @@ modulator2: ones density of sdm2 on transistors at +FS/4 from a supply ramp
 .param t0      = 150n
 .param counted = 128
 .param vin_dc  = 0.075
-.param tend    = {t0 + (counted + 42)*period + 1n}
 
 .include benches/supplies.inc
 .include benches/strobe_step.inc
@@ -40,7 +39,7 @@ CDO    dout   0      20f
 + v(vrn_s) i(vrn) v(vcm_s) i(vcm)
 * The step is held under 50 ps only around the strobe (strobe_step.inc), and
 * the ceiling is 200 ps elsewhere.
-.tran 100p {tend} 0 200p uic
+.tran 100p {t0 + (counted + 42)*period + 1n} 0 200p uic
 
 .control
 set num_threads=1

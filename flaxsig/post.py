@@ -164,6 +164,23 @@ def offset(folder, vdd, first, count):
     show("offset_mv", 1e3 * equivalent_input(bits, vint_at[0], vint_at[-1]))
 
 
+def spectrum2(folder, vdd, first, count, tone_bin):
+    """SNDR of sdm2 from the fitted second-order shape, beside the in-band bins.
+
+    A record whose in-band bins hold more power than the fitted shape allows
+    still prints its figures, and then fails.
+    """
+    bits, _ = decisions(folder, "spectrum2.txt", vdd, first, count)
+    result = shaped_sndr(bits, FS, BAND, tone_bin * FS / count, order=2)
+    show("sndr_db", result.sndr_db)
+    show("sndr_raw_db", result.sndr_raw_db)
+    show("snr_db", result.snr_db)
+    show("raw_over_fit_db", result.raw_over_fit_db)
+    if not result.passed:
+        raise ValueError(f"in-band bins read {result.raw_over_fit_db:.1f} dB over the "
+                         f"fitted second-order shape (at most {RAW_OVER_FIT_DB:g} dB)")
+
+
 def spectrum(folder, vdd, first, count, tone_bin):
     """SNDR from the fitted noise shape, beside the figures of the in-band bins.
 
@@ -193,7 +210,7 @@ def spectrum(folder, vdd, first, count, tone_bin):
 def main(argv):
     usage = ("usage: python3 -m flaxsig.post ota_ac|loops2|integrator_step|steps2\n"
              "       python3 -m flaxsig.post modulator|modulator2|offset FIRST_NS COUNT\n"
-             "       python3 -m flaxsig.post spectrum FIRST_NS COUNT TONE_BIN")
+             "       python3 -m flaxsig.post spectrum|spectrum2 FIRST_NS COUNT TONE_BIN")
     if len(argv) < 2:
         raise SystemExit(usage)
     bench, numbers = argv[1], argv[2:]
@@ -210,8 +227,9 @@ def main(argv):
         first, count = float(numbers[0]) * 1e-9, int(numbers[1])
         {"modulator": modulator, "modulator2": modulator2,
          "offset": offset}[bench](folder, vdd, first, count)
-    elif bench == "spectrum" and len(numbers) == 3:
-        spectrum(folder, vdd, float(numbers[0]) * 1e-9, int(numbers[1]), int(numbers[2]))
+    elif bench in ("spectrum", "spectrum2") and len(numbers) == 3:
+        {"spectrum": spectrum, "spectrum2": spectrum2}[bench](
+            folder, vdd, float(numbers[0]) * 1e-9, int(numbers[1]), int(numbers[2]))
     else:
         raise SystemExit(usage)
 

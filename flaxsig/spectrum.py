@@ -26,6 +26,9 @@ RAW_OVER_FIT_DB = 12.0
 # with a pole of 1 - 1/10, see shaped_sndr()
 MIN_LOOP_MARGIN = -0.04
 
+# Cosine terms of (2 - 2 cos(theta))**order
+SHAPE_TERMS = {1: (2.0, -2.0), 2: (6.0, -8.0, 2.0)}
+
 # Bounds of the fitted loop, in feedback steps and in full scale
 START_LIMIT = 10.0
 INPUT_LIMIT = 2.0
@@ -229,8 +232,8 @@ def loop_margin(bits, fs, f_tone, pole=1.0):
 
 def shaped_sndr(samples, fs, f_band, f_tone, binary=True, tone_halfwidth=1, harmonics=5,
                 fit_limit=None, max_raw_over_fit_db=RAW_OVER_FIT_DB,
-                min_loop_margin=MIN_LOOP_MARGIN):
-    """Return the SNDR of a first-order modulator record from its whole spectrum.
+                min_loop_margin=MIN_LOOP_MARGIN, order=1):
+    """Return the SNDR of a modulator record from its whole spectrum.
 
     The record, tone and band are given and checked as for sndr(), whose
     figures are returned beside the fitted one. The power of the bins from
@@ -288,9 +291,18 @@ def shaped_sndr(samples, fs, f_band, f_tone, binary=True, tone_halfwidth=1, harm
     long-spectrum` on commit c00611c). No margin is found for a
     waveform, which is judged by the raw ratio alone.
 
+    A second-order record (order=2) is fitted with
+    P(f) = c*(2*sin(pi*f/fs))**4 in the same way. Its window shape is
+    6 - 8*r1*cos(2*pi*k/N) + 2*r2*cos(4*pi*k/N), with r2 the lag-two
+    correlation of the window. loop_margin() describes a first-order loop,
+    so such a record is judged by its raw ratio alone and its margin is
+    None. The raw-ratio limit was set on first-order records.
+
     Raises ValueError as sndr() does, for a fit_limit outside f_band to
-    fs/2, or for fewer than 32 fit bins.
+    fs/2, for fewer than 32 fit bins, or for an order other than 1 or 2.
     """
+    if order not in SHAPE_TERMS:
+        raise ValueError(f"noise shape of order {order} is not known, only 1 or 2")
     raw, power, window, excluded, noise_bins = _analyse(
         samples, fs, f_band, f_tone, binary, tone_halfwidth, harmonics)
     if fit_limit is None:
@@ -307,17 +319,22 @@ def shaped_sndr(samples, fs, f_band, f_tone, binary=True, tone_halfwidth=1, harm
         raise ValueError(f"{fit.size} fit bins, at least {MIN_FIT_BINS} needed; "
                          f"lengthen the record or raise the fit limit")
 
-    # Shape through the window
-    lag_one = float(np.sum(window[:-1] * window[1:]) / np.sum(window ** 2))
+    # Shape through the window, (2 - 2 cos)**order as a sum of cosines
+    terms = SHAPE_TERMS[order]
+    energy = np.sum(window ** 2)
+    lags = [1.0] + [float(np.sum(window[:-n] * window[n:]) / energy) for n in range(1, len(terms))]
     bins = np.arange(power.size)
-    shape = 2.0 - 2.0 * lag_one * np.cos(2.0 * np.pi * bins / length)
+    shape = sum(a * r * np.cos(2.0 * np.pi * n * bins / length)
+                for n, (a, r) in enumerate(zip(terms, lags)))
 
     # Level and in-band noise
     level = float(np.mean(power[fit] / shape[fit]))
     if not level > 0.0:
         raise ValueError("no noise above the band, the shape cannot be fitted")
     band_bins = f_band * length / fs
-    noise = level * (2.0 * band_bins - length / np.pi * math.sin(2.0 * np.pi * band_bins / length))
+    noise = level * (terms[0] * band_bins
+                     + sum(a * length / (2.0 * np.pi * n) * math.sin(2.0 * np.pi * n * band_bins / length)
+                           for n, a in enumerate(terms) if n))
 
     # Raw against fit in the same bins
     used = sorted(noise_bins)
@@ -325,7 +342,7 @@ def shaped_sndr(samples, fs, f_band, f_tone, binary=True, tone_halfwidth=1, harm
     raw_over_fit_db = 10.0 * math.log10(ratio) if ratio > 0.0 else -math.inf
 
     # Lossless loop against the decisions
-    margin = loop_margin(samples, fs, f_tone) if binary else None
+    margin = loop_margin(samples, fs, f_tone) if binary and order == 1 else None
     passed = raw_over_fit_db <= max_raw_over_fit_db
     if margin is not None:
         passed = passed and margin >= min_loop_margin

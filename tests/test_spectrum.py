@@ -366,3 +366,41 @@ def test_fit_refuses_too_few_bins():
     for limit in (F_BAND, 0.6 * FS):
         with pytest.raises(ValueError, match="fit limit"):
             shaped_sndr(GOOD_BITS, FS, F_BAND, GOOD_TONE, fit_limit=limit)
+
+
+# ----------------------------------------------------------------------------
+# Second-order noise shape
+# ----------------------------------------------------------------------------
+
+def second_order_bits(cycles, amplitude, tone_bin, y1=0.0, y2=0.0):
+    """Ideal Boser-Wooley loop, a1 = 1/4, a2 = 1/2, b2 = 1/2, in full-scale units."""
+    bits = np.empty(cycles, dtype=np.int8)
+    for k in range(cycles):
+        bits[k] = y2 > 0.0
+        v = 1.0 if bits[k] else -1.0
+        u = amplitude * math.sin(2.0 * math.pi * tone_bin * k / cycles)
+        y1, y2 = y1 + 0.25 * (u - v), y2 + 0.5 * y1 - 0.25 * v
+    return bits
+
+
+@pytest.mark.parametrize("start", [(0.0, 0.0), (0.1, -0.05), (-0.2, 0.13)])
+def test_second_order_fit_follows_the_in_band_bins(start):
+    bits = second_order_bits(8192, 0.5, 19, *start)
+    result = shaped_sndr(bits, 64e6, 500e3, 19 * 64e6 / 8192, order=2)
+    assert result.loop_margin is None
+    assert abs(result.raw_over_fit_db) < 6.0
+    assert abs(result.sndr_db - result.sndr_raw_db) < 6.0
+    assert 60.0 < result.sndr_db < 80.0
+
+
+def test_first_order_fit_reads_a_second_order_record_far_too_low():
+    bits = second_order_bits(8192, 0.5, 19)
+    first = shaped_sndr(bits, 64e6, 500e3, 19 * 64e6 / 8192, order=1, min_loop_margin=-1e9)
+    second = shaped_sndr(bits, 64e6, 500e3, 19 * 64e6 / 8192, order=2)
+    assert second.sndr_db - first.sndr_db > 10.0
+
+
+def test_unknown_order_is_refused():
+    bits = second_order_bits(1024, 0.5, 5)
+    with pytest.raises(ValueError, match="order"):
+        shaped_sndr(bits, 64e6, 500e3, 5 * 64e6 / 1024, order=3)
