@@ -19,17 +19,19 @@ Rclock    clk_src  clk    50
 * ---------------------------------------------------------------------------
 Xdut vdd 0 clk p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n clock_gen
 
-* loads is 1 for sdm's one branch and 3 for sdm2, whose two branches put up
-* to three times sdm's gate load on p1d and p2d
-.param loads = 1
-Cp1       p1       0      {30f*loads}
-Cp1_n     p1_n     0      {20f*loads}
-Cp1d      p1d      0      {25f*loads}
-Cp1d_n    p1d_n    0      {25f*loads}
-Cp2       p2       0      {20f*loads}
-Cp2_n     p2_n     0      {20f*loads}
-Cp2d      p2d      0      {15f*loads}
-Cp2d_n    p2d_n    0      {15f*loads}
+* sdm's loads, or with line2 = 1 those of the second clock generator of
+* sdm2, which drives the second branch alone: the charge that its switch
+* gates draw per edge (a scratch deck of sc_branch2 with ideal phases) and
+* 5 fF of wire on each line
+.param line2 = 0
+Cp1       p1       0      {30f + line2*(16f - 30f)}
+Cp1_n     p1_n     0      {20f + line2*(5f - 20f)}
+Cp1d      p1d      0      {25f + line2*(24f - 25f)}
+Cp1d_n    p1d_n    0      {25f + line2*(14f - 25f)}
+Cp2       p2       0      {20f + line2*(16f - 20f)}
+Cp2_n     p2_n     0      {20f + line2*(5f - 20f)}
+Cp2d      p2d      0      {15f + line2*(19f - 15f)}
+Cp2d_n    p2d_n    0      {15f + line2*(13f - 15f)}
 
 * ---------------------------------------------------------------------------
 * Analysis

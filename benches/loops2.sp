@@ -8,7 +8,9 @@ loops2: loop gain of both integrators of sdm2 in both phases
 * loop gain is the combination of both ratios (Tian's method), because the
 * OTA's input capacitance is not small against the summing node. A servo
 * holds each output at vcm through an inductor that is 1 nH for the supply
-* ramp and 1 MH, open, for the AC sweeps. The closed right-plate switch's
+* ramp and 1 MH, open, for the AC sweeps. Its 1 kohm damps the inductor
+* against the summing node; without it the servo oscillated through the
+* ramp at ff, 1.32 V, -40 C. The closed right-plate switch's
 * gate is held at vdd + 0.4 V, the level that its boost reaches, because a
 * DC operating point cannot keep the boost.
 
@@ -23,7 +25,8 @@ XOTA1  vdd 0 ibias vcmi1 pin1 vint1 vcmi1 ota
 XSC1   vdd 0 vin vcmi1 vrefp vrefn net1 vint1 q p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n
 + sc_branch1
 Esrv1  fb1    0      vol='max(0, min(v(vdd), v(vcmi1) + v(vint1) - v(vcm)))'
-Lsrv1  fb1    pin1   1n
+Lsrv1  fb1    fbr1   1n
+Rsrv1  fbr1   pin1   1k
 Vinj1  pin1   net1   dc 0 ac 0
 Iinj1  0      net1   dc 0 ac 0
 CWV1   vint1  0      8f
@@ -35,7 +38,8 @@ XOTA2  vdd 0 ibias2 vcmi2 pin2 vint2 vcmi2 ota
 XSC2   vdd 0 vint1 vcm vcmi2 vrefp vrefn net2 vint2 q p1 p1_n p1d p1d_n p2 p2_n
 + p2d p2d_n sc_branch2
 Esrv2  fb2    0      vol='max(0, min(v(vdd), v(vcmi2) + v(vint2) - v(vcm)))'
-Lsrv2  fb2    pin2   1n
+Lsrv2  fb2    fbr2   1n
+Rsrv2  fbr2   pin2   1k
 Vinj2  pin2   net2   dc 0 ac 0
 Iinj2  0      net2   dc 0 ac 0
 XCMP   vdd 0 p1 vint2 vcm s_n r_n comparator
