@@ -14,11 +14,16 @@ LABEL   ?= after
 # KLayout registers the kit's PCells (library SG13_dev) from this path
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all spectrum setup test pytest signoff layout pex picture crossings low-input model-sweeps model-hot long-spectrum sdm2-long plots clean
+.PHONY: all sdm2 spectrum setup test pytest signoff layout pex picture crossings low-input model-sweeps model2-sweeps model-hot long-spectrum sdm2-long plots clean
 
 # Main job: the whole modulator at +FS/4 at the typical corner
 all: setup layout pex
 	$(SIGNOFF) sim signoff/sdm.toml modulator --corner $(TYPICAL)
+
+# The second-order loop at typical: its blocks, 512 transistor cycles at
+# +FS/4 and the model beside them
+sdm2: setup layout pex
+	$(SIGNOFF) sim signoff/sdm2.toml model2 --corner $(TYPICAL)
 
 # SNDR and power of the whole modulator at the typical corner
 spectrum: setup layout pex
@@ -98,6 +103,16 @@ model-sweeps: setup layout pex
 	$(PYTHON) -m flaxsig.model_sweeps $(MODEL_RUN)/model_params.txt \
 		doc/model_sweeps_$(CORNER).md build/model_sweeps/$(CORNER) \
 		"$(SWEEP_SOURCE)"
+
+# The same for the second-order loop
+MODEL2_RUN = build/signoff/sdm2.sim.model2/spec/model2/$(CORNER)
+SWEEP2_SOURCE ?= the run of signoff sim signoff/sdm2.toml model2 at $(CORNER)
+
+model2-sweeps: setup layout pex
+	$(SIGNOFF) sim signoff/sdm2.toml model2 --corner $(CORNER)
+	$(PYTHON) -m flaxsig.model_sweeps $(MODEL2_RUN)/model2_params.txt \
+		doc/model2_sweeps_$(CORNER).md build/model2_sweeps/$(CORNER) \
+		"$(SWEEP2_SOURCE)"
 
 # $(call record,NAME,JOBS,BENCH,LOGS,LABEL) runs crossings/NAME.toml outside
 # CI and writes its table, with the figures that LOGS of each BENCH run

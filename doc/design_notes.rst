@@ -1412,3 +1412,115 @@ The step at 9 uA is set by gm1, and the phase margin at 11 uA by the same
 gm1 against the second stage's poles, so the two rows of the bench current
 leave no room for each other with this amplifier. The row stays in
 signoff/pending with its figure.
+
+7. Second-order loop
+====================
+
+Figures in this section come from `signoff sim signoff/sdm2.toml` of single
+benches with both OTAs extracted, unless they name another run.
+
+7.1 Cells
+---------
+
+sdm2 is built from sdm's leaf cells. The boosted right-plate switch and the
+DAC switch pair with its gate logic became cells of their own
+(boost_switch, dac_switch), so that both branches use them. sc_branch is
+the same circuit as before, and the integrator step of sdm at ss, 1.08 V,
+105 C, poly bcs read 6.85 ns at 10 uA and 7.05 ns at 9 uA before and after
+the change. The first branch, sc_branch1, is sc_branch with four more units
+of Cf (Cf1 = 400 fF). The second branch, sc_branch2, holds C2 = 200 fF and
+C3 = 100 fF on one right plate with one S3/S4 pair and Cf2 = 400 fF. C2's
+input and vcm switches are S1's pair doubled, and C3's vcm switch is S1's
+pair. The sizes follow the second-order plan in the architecture, section
+10. A ratio of 1.5 on all three capacitors was tried for a larger feedback
+factor (note 7.2).
+
+7.2 Bench current of the second OTA
+-----------------------------------
+
+At 10 uA the second integrator's 0.2 V step took 7.13 ns at ss, 1.08 V,
+105 C, poly bcs. The record showed no ringing. After the first nanosecond
+the error fell with one time constant of 1.44 ns, so the loop's bandwidth
+of about 110 MHz set it. Two changes were tried at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Change
+     - Second step
+     - Cost
+   * - C2, C3 and Cf2 at 300, 150 and 600 fF, feedback factor 0.45
+     - 7.99 ns
+     - the load on vint2 grows faster than the feedback factor
+   * - ibias2 at 12 uA in place of 10 uA
+     - 6.65 ns
+     - about 0.2 mW
+
+The second OTA now runs at 12 uA into ibias2. That is a bench current of
+the pin and not a change of the cell, so the drawn core is the same in
+both places. The first integrator's step (0.15 V at a feedback factor of
+0.52) takes 4.9 ns at the same corner with 10 uA.
+
+7.3 Loop gain in the integrator's own loop
+------------------------------------------
+
+benches/loops2.sp breaks each OTA's loop at its inverting input with the
+switch gates held at the levels of one phase. The OTA's input capacitance
+is not small against the summing node, so a series voltage injection alone
+reads the loop gain 13% high on a loop of known return ratio
+(tests/cases/loop_probe.sp). With the shunt current injection beside it,
+the combined figure equals the return ratio to 1e-6. The gate of the closed
+right-plate switch is held at vdd + 0.4 V, because an operating point
+cannot keep the boost.
+
+The first version of the deck reached the operating point through a
+servo with a bare 1 nH inductor, as the noise deck does. At ff, 1.32 V,
+-40 C the servo rang with the summing node all through the supply ramp,
+and vint1 ended 218 mV away from the operating point. A 1 kohm resistor
+in series damps it, and the startup row now holds the ramped state to the
+operating point within 10 mV.
+
+7.4 Step bench
+--------------
+
+benches/steps2.sp closes each integrator in a first-order loop of its own,
+with a comparator on its output, and holds phase 2 twice for 33 ns. Loop A
+gives the first integrator its largest steps (a1 x 0.6 V = 0.15 V). Loop B
+feeds vint1 from a source, so that the second integrator takes its largest
+steps of 0.2 V (vint1 at vcm -+ 0.25 V with the opposite DAC level). A
+step ceiling of 100 ps in place of 50 ps moved the figures by under
+0.02 ns and saved a quarter of the run. The second integrator as the load
+of C2 on vint1 was dropped from loop A, because C2 is away from vint1 in
+phase 2. With it the first step read 4.89 ns and without it 4.85 ns, and
+the run took 39 s in place of 29 s.
+
+7.5 Clock generators
+--------------------
+
+The phase lines of sdm2 carry about twice sdm's load. The charge that each
+line draws per edge from the switch gates and the comparator was read from
+a scratch deck with ideal phases: the second branch adds 11 fF to p1 and p2,
+19 fF to p1d and 14 fF to p2d. With clock_gen's bench loads doubled, the
+non-overlap grew to 424 ps at ss, 1.08 V, -40 C, and to 465 ps with them
+tripled, against 400 ps at most. Each integrator now has its own clock
+generator. The first drives the first branch and the comparator, the load
+of sdm, and the second drives the second branch alone. The second's bench
+loads are the charges above with 5 fF of wire on each line, and its
+non-overlap reads 164 to 375 ps with the longest lag 290 ps (rows of
+signoff/sdm2.toml). The two generators take the same clk, and their phases
+differ by the difference of their loads, tens of ps, against a non-overlap
+of at least 150 ps.
+
+7.6 Model and its bench
+-----------------------
+
+The second integrator is a model of its own (model/sdm2.sv), which leaves
+the first-order model's figures unchanged. The model bench of sdm2
+(flaxsig/model_bench2.py) takes both OTA gain tables (10 and 12 uA), the
+comparator's offset and hysteresis, both integrators' steps, the noise of
+the first integrator and its offset at each corner. The offset comes from
+the first integrator in a first-order loop (benches/model/offset1.sp),
+because the second integrator's offset moves only the level about which
+vint1 settles. The model starts from vint1, vint2 and the last decision of
+the transistors at the first counted strobe.

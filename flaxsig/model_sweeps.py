@@ -4,8 +4,9 @@
 """usage: python3 -m flaxsig.model_sweeps PARAMS_FILE TABLE_MD WORK_DIR [SOURCE]
 
 PARAMS_FILE is the model_params.txt that the model bench wrote at one
-corner. The tables go to TABLE_MD, which names its command and SOURCE, the
-run that wrote PARAMS_FILE (the file's path unless given).
+corner, or the model2_params.txt of the second-order loop's bench. The
+tables go to TABLE_MD, which names its command and SOURCE, the run that
+wrote PARAMS_FILE (the file's path unless given).
 """
 
 import math
@@ -17,6 +18,7 @@ import numpy as np
 
 from flaxsig.bitstream import equivalent_input
 from flaxsig.model import model_sndr, read_params, run_model
+from flaxsig.model2 import model2_sndr, read_params2, run_model2
 
 DC_CYCLES    = 4096
 TONE_CYCLES  = 8192
@@ -26,42 +28,72 @@ START_STATES = (-0.2, -0.1, -0.03, 0.0, 0.03, 0.1, 0.2)
 SEEDS        = (1, 2, 3, 4, 5)
 
 
-def dc_transfer(params, work, points=121):
+class FirstOrder:
+    """The first-order model: its runs, the gain that balances its charge
+    and the state that a start moves."""
+
+    read, sndr, start = staticmethod(read_params), staticmethod(model_sndr), "vint0"
+
+    @staticmethod
+    def states(params, work, cycles, dc):
+        return run_model(params, work, cycles, dc=dc)
+
+    @staticmethod
+    def gain(params):
+        return params.gain
+
+
+class SecondOrder:
+    """The second-order model; its first integrator balances the charge."""
+
+    read, sndr, start = staticmethod(read_params2), staticmethod(model2_sndr), "y2_0"
+
+    @staticmethod
+    def states(params, work, cycles, dc):
+        bits, y1, _ = run_model2(params, work, cycles, dc=dc)
+        return bits, y1
+
+    @staticmethod
+    def gain(params):
+        return params.gain1
+
+
+def dc_transfer(loop, params, work, points=121):
     """Equivalent input against applied DC input from -FS to +FS."""
     rows = []
     for u in np.linspace(-params.full_scale, params.full_scale, points):
-        bits, vint = run_model(params, work, DC_CYCLES + 1, dc=float(u))
-        measured = equivalent_input(bits[:DC_CYCLES], vint[0], vint[DC_CYCLES],
-                                    full_scale=params.full_scale, gain=params.gain)
+        bits, state = loop.states(params, work, DC_CYCLES + 1, float(u))
+        measured = equivalent_input(bits[:DC_CYCLES], state[0], state[DC_CYCLES],
+                                    full_scale=params.full_scale, gain=loop.gain(params))
         rows.append((float(u), measured))
     return rows
 
 
-def sndr_against_level(params, work):
+def sndr_against_level(loop, params, work):
     rows = []
     for level in LEVELS_DBFS:
         try:
-            result = model_sndr(params, work, cycles=TONE_CYCLES, amplitude_dbfs=level)
+            result = loop.sndr(params, work, cycles=TONE_CYCLES, amplitude_dbfs=level)
             rows.append((level, result.sndr_db, result.snr_db))
         except ValueError:
             rows.append((level, math.nan, math.nan))
     return rows
 
 
-def sndr_against_frequency(params, work):
+def sndr_against_frequency(loop, params, work):
     rows = []
     for tone in TONE_BINS:
-        result = model_sndr(params, work, cycles=TONE_CYCLES, amplitude_dbfs=-6.0, tone_bin=tone)
+        result = loop.sndr(params, work, cycles=TONE_CYCLES, amplitude_dbfs=-6.0, tone_bin=tone)
         rows.append((tone * 64e6 / TONE_CYCLES, result.sndr_db, result.snr_db))
     return rows
 
 
-def start_spread(params, work):
+def start_spread(loop, params, work):
     rows = []
     for start in START_STATES:
         for seed in SEEDS:
-            trial = replace(params, vint0=start, seed=seed)
-            result = model_sndr(trial, work, cycles=TONE_CYCLES, amplitude_dbfs=-6.0)
+            trial = replace(params, **{loop.start: start}, seed=seed)
+            result = loop.sndr(trial, work, cycles=TONE_CYCLES, amplitude_dbfs=-6.0)
             rows.append((start, seed, result.sndr_db))
     return rows
 
@@ -71,13 +103,14 @@ def main(argv):
         raise SystemExit(__doc__)
     source, table, work = Path(argv[1]), Path(argv[2]), Path(argv[3])
     origin = argv[4] if len(argv) == 5 else str(source)
-    params, _ = read_params(source)
+    loop = SecondOrder if "gain1" in source.read_text().split() else FirstOrder
+    params, _ = loop.read(source)
     work.mkdir(parents=True, exist_ok=True)
 
-    transfer = dc_transfer(params, work)
-    levels = sndr_against_level(params, work)
-    tones = sndr_against_frequency(params, work)
-    spread = start_spread(params, work)
+    transfer = dc_transfer(loop, params, work)
+    levels = sndr_against_level(loop, params, work)
+    tones = sndr_against_frequency(loop, params, work)
+    spread = start_spread(loop, params, work)
 
     errors = np.array([measured - applied for applied, measured in transfer])
     inner = np.array([abs(applied) <= 0.9 * params.full_scale for applied, _ in transfer])
@@ -88,7 +121,7 @@ def main(argv):
              "from the model; do not edit.", ""]
     lines += ["## DC transfer", "",
               f"{len(transfer)} inputs from -FS to +FS, {DC_CYCLES} cycles each, equivalent input "
-              "from the ones density and the change of vint.", "",
+              "from the ones density and the change of the first integrator's output.", "",
               "| Figure | Value |", "|---|---|",
               f"| Largest error within 0.9 FS | {1e3 * np.max(np.abs(errors[inner])):.3f} mV |",
               f"| Largest error over the range | {1e3 * np.max(np.abs(errors)):.3f} mV |",
@@ -101,7 +134,7 @@ def main(argv):
               "| Tone (kHz) | SNDR (dB) | SNR (dB) |", "|---|---|---|"]
     lines += [f"| {f / 1e3:.1f} | {s:.1f} | {n:.1f} |" for f, s, n in tones]
     lines += ["", "## Start state and noise seed at -6 dBFS", "",
-              f"{len(START_STATES)} start states of vint and {len(SEEDS)} seeds.", "",
+              f"{len(START_STATES)} start states of {loop.start[:-2]} and {len(SEEDS)} seeds.", "",
               "| Figure | SNDR (dB) |", "|---|---|",
               f"| Lowest | {np.min(sndrs):.1f} |", f"| Median | {np.median(sndrs):.1f} |",
               f"| Highest | {np.max(sndrs):.1f} |", ""]
