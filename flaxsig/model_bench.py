@@ -19,11 +19,14 @@ import numpy as np
 
 from flaxsig.bitstream import FULL_SCALE, density_error_pct_fs, equivalent_density, equivalent_input
 from flaxsig.model import model_sndr, run_model, write_params
+from flaxsig.noise import closed_loop, excess, kt_over_c, per_sample, positive
 from flaxsig.post import PERIOD, decisions, show
 from flaxsig.records import bits_from_q, crossings, read_wrdata, sample
 
 BAND         = 500e3
 FS           = 64e6
+OVERSAMPLING = FS / (2 * BAND)
+C1           = 100e-15
 COUNTED      = 512
 FIRST        = 392e-9
 OFFSET_FIRST = 267e-9
@@ -64,16 +67,18 @@ def simulate(folder, name, deck, header, netlist):
     lines = [text[0], f".include {header}", f".include {netlist}"] + text[1:]
     (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
 
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
+    # Separate files, because ngspice buffers its standard output and a
+    # message on the error stream can land inside a printed figure.
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as err:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=err)
     output = (folder / f"{name}.log").read_text(errors="replace")
-    lowered = output.lower()
+    messages = (folder / f"{name}.err").read_text(errors="replace")
+    lowered = (output + messages).lower()
     for failure in FAILURES:
         if failure in lowered:
-            raise SimulationError(f"{name}: ngspice reports '{failure}', see {name}.log")
+            raise SimulationError(f"{name}: ngspice reports '{failure}', see {name}.log and {name}.err")
     if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {name}.log")
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {name}.log and {name}.err")
     return output
 
 
@@ -241,12 +246,31 @@ def step_parameters(t, vint, p2, vdd, drive=2 * FULL_SCALE):
             "error": errors[worst] / abs(steps[worst])}
 
 
-def noise_rms(sample_v, transfer_v, gain):
-    """Input-referred noise of one cycle from the two integrated .noise sweeps."""
-    for name, value in (("sample", sample_v), ("transfer", transfer_v)):
-        if not (math.isfinite(value) and value > 0.0):
-            raise ValueError(f"{name} noise is {value}; the devices may be silent in .noise")
-    return math.sqrt(sample_v ** 2 + (transfer_v / gain) ** 2)
+def noise_parts(output, gain, oversampling=OVERSAMPLING):
+    """Input-referred noise of one cycle, an estimate from the noise deck.
+
+    The sample part is the noise across C1 over the whole phase-1 sweep.
+    The transfer part is the noise at vint in phase 2 divided by the charge
+    transfer gain, with the density below the deck's edge (fs/2) held at
+    its value at the edge. The integrator settles within a phase, so its
+    closed-loop noise is white to well above fs/2, while what rises over
+    that level at low frequency is leakage and flicker noise piling up on
+    Cf over many cycles, which the held phase integrates and the clocked
+    loop does not see as an error of one sample. The flicker part is the
+    OTA's input-referred noise over the band less its white density at the
+    edge, which the transfer part already holds, spread over a whole
+    sample. The three add in power.
+    """
+    edge = printed(output, "noise_edge_hz")
+    low, high = printed(output, "noise_band_low_hz"), printed(output, "noise_band_high_hz")
+    sample = positive("the noise across C1", printed(output, "noise_sample_v"))
+    vint = closed_loop(printed(output, "noise_vint_above_v"),
+                       printed(output, "noise_vint_edge_v_rthz"), edge)
+    band = excess(printed(output, "noise_ota_band_v"), printed(output, "noise_ota_edge_v_rthz"),
+                  low, high)
+    parts = {"sample": sample, "transfer": vint / gain, "flicker": per_sample(band, oversampling)}
+    parts["total"] = math.hypot(*parts.values())
+    return parts
 
 
 # ----------------------------------------------------------------------------
@@ -258,6 +282,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
     write_spiceinit(folder, root)
 
     def run(name, deck):
@@ -280,8 +305,7 @@ def main():
     output = run("noise", "benches/model/noise.sp")
     noise_startup = ramped_state(output, "noise_startup_mv")
     noise_phase2 = ramped_state(output, "noise_phase2_mv")
-    noise = noise_rms(printed(output, "noise_sample_v"), printed(output, "noise_transfer_v"),
-                      step["gain"])
+    noise = noise_parts(output, step["gain"])
 
     run("zero", "benches/offset.sp")
     bits, vint_at = decisions(folder, "offset.txt", vdd, OFFSET_FIRST, OFFSET_RUN)
@@ -297,7 +321,7 @@ def main():
     # model parameters of this corner
     params = dict(full_scale=FULL_SCALE, gain=step["gain"], vint0=float(vint_at[0] - vcm), q0=q0,
                   offset=offset, cmp_offset=cmp_offset, cmp_hysteresis=max(cmp_hysteresis, 0.0),
-                  noise_rms=noise, seed=1, tau=step["tau"], slew=step["slew"],
+                  noise_rms=noise["total"], seed=1, tau=step["tau"], slew=step["slew"],
                   t_settle=step["t_settle"], vint_min=vint_min, vint_max=vint_max,
                   ota_gain=tuple(gain_table))
     write_params(folder / "model_params.txt", params, cycles=COUNTED, dc=DC_INPUT)
@@ -315,7 +339,11 @@ def main():
     show("offset_mv", 1e3 * offset)
     show("cmp_offset_mv", 1e3 * cmp_offset)
     show("cmp_hysteresis_mv", 1e3 * cmp_hysteresis)
-    show("noise_uv", 1e6 * noise)
+    show("noise_ktc_uv", 1e6 * kt_over_c(C1, temperature))
+    show("noise_sample_uv", 1e6 * noise["sample"])
+    show("noise_transfer_uv", 1e6 * noise["transfer"])
+    show("noise_flicker_uv", 1e6 * noise["flicker"])
+    show("noise_uv", 1e6 * noise["total"])
     show("tau_ns", 1e9 * step["tau"])
     show("slew_v_per_us", 1e-6 * step["slew"])
     show("t_settle_ns", 1e9 * step["t_settle"])

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from flaxsig.model_bench import (COUNTED, DC_INPUT, FIRST, OFFSET_FIRST, OFFSET_RUN, STARTUP_MV,
-                                 SimulationError, comparator_threshold, effective_tau, noise_rms, printed, ramped_state,
+                                 SimulationError, comparator_threshold, effective_tau, noise_parts, printed, ramped_state,
                                  settling_error, step_parameters, swing_limits, ota_gain_table)
 
 VDD    = 1.2
@@ -177,14 +177,50 @@ def test_step_record_without_held_steps_fails():
 # Noise and printed figures
 # ----------------------------------------------------------------------------
 
-def test_noise_refers_the_transfer_part_to_the_input():
-    assert noise_rms(3e-4, 1e-4, 0.5) == pytest.approx(math.hypot(3e-4, 2e-4), rel=1e-12)
+NOISE_LOG = """
+noise_edge_hz = 3.2E+07
+noise_band_low_hz = 1000
+noise_band_high_hz = 500000
+noise_startup_mv = 0.0003
+noise_sample_v = 3e-4
+noise_vint_v = 1.5e-3
+noise_vint_above_v = 4e-4
+noise_vint_edge_v_rthz = 5e-8
+noise_ota_band_v = 3e-5
+noise_ota_edge_v_rthz = 6e-9
+"""
 
 
-@pytest.mark.parametrize("sample, transfer", [(0.0, 1e-4), (1e-4, float("nan")), (-1e-4, 1e-4)])
-def test_silent_or_garbled_noise_fails(sample, transfer):
+def test_noise_parts_known_answer():
+    parts = noise_parts(NOISE_LOG, 0.5)
+    assert parts["sample"] == pytest.approx(3e-4, rel=1e-12)
+    # vint above the edge, plus the edge density held flat below it
+    assert parts["transfer"] == pytest.approx(math.sqrt(4e-4 ** 2 + 5e-8 ** 2 * 32e6) / 0.5, rel=1e-12)
+    # OTA band less its white part, spread over a sample at an OSR of 64
+    assert parts["flicker"] == pytest.approx(8 * math.sqrt(3e-5 ** 2 - 6e-9 ** 2 * 499e3), rel=1e-12)
+    assert parts["total"] == pytest.approx(
+        math.hypot(parts["sample"], parts["transfer"], parts["flicker"]), rel=1e-12)
+
+
+def test_noise_parts_ignore_the_pile_up_below_the_edge():
+    louder = NOISE_LOG.replace("noise_vint_v = 1.5e-3", "noise_vint_v = 3e-3")
+    assert noise_parts(louder, 0.5) == noise_parts(NOISE_LOG, 0.5)
+
+
+@pytest.mark.parametrize("key, value", [("noise_sample_v", "0"), ("noise_vint_above_v", "nan"),
+                                        ("noise_vint_edge_v_rthz", "-5e-8"),
+                                        ("noise_ota_band_v", "0")])
+def test_silent_or_garbled_noise_fails(key, value):
+    lines = [f"{key} = {value}" if line.startswith(f"{key} =") else line
+             for line in NOISE_LOG.splitlines()]
     with pytest.raises(ValueError):
-        noise_rms(sample, transfer, 0.5)
+        noise_parts("\n".join(lines), 0.5)
+
+
+def test_missing_noise_figure_fails():
+    lines = [line for line in NOISE_LOG.splitlines() if not line.startswith("noise_ota_band_v")]
+    with pytest.raises(ValueError):
+        noise_parts("\n".join(lines), 0.5)
 
 
 def test_printed_figure():
@@ -216,6 +252,13 @@ def test_gain_and_noise_decks_print_their_ramped_state():
         # the check must come before the first small-signal analysis
         analyses = [text.index(a) for a in ("ac lin", "noise v(") if a in text]
         assert analyses and text.index(f"let {key}") < min(analyses), deck
+
+
+def test_noise_deck_prints_every_figure_of_the_estimate():
+    text = (ROOT / "benches/model/noise.sp").read_text()
+    for line in NOISE_LOG.split():
+        if line.startswith("noise_"):
+            assert f'echo "{line} = $&' in text, line
 
 SCALE = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 

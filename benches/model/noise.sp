@@ -1,20 +1,30 @@
 model_noise: noise of the sampling and integrating phases
 * ============================================================================
-* noise.sp   Sampled noise of C1 and of the integrator output
+* noise.sp   Sampled noise of C1, the integrator and the OTA
 * ============================================================================
-* The switch gates are held at the levels of one phase and .noise integrates
-* the noise over 1 kHz to 100 GHz, which the sampling aliases into the band.
-* The first sweep reads the noise across C1 at the end of phase 1, the second
-* the noise at vint at the end of phase 2. The amplifier's servo holds its
-* output at vcm; its inductor is 1 nH for the supply ramp and 1 MH, open at
-* every noise frequency, for the noise. Every source ramps with the supply,
-* and the operating point of each phase must be the state that the ramp
-* reached: noise_startup_mv and noise_phase2_mv say how far they are, and
-* the model bench stops above 10 mV.
+* ngspice's devices are silent in transient analysis, so the model's noise
+* is an estimate from .noise, with the switch gates held at the levels of
+* one phase. The noise across C1 in phase 1 is read from 1 kHz to 100 GHz,
+* all of which the sampling folds into the band. In phase 2 only Cf holds
+* the summing node, and leakage and flicker noise pile up on it at low
+* frequency, where the loop does not see them as an error of one sample.
+* vint is therefore read above fs/2 (noise_edge_hz) and at that edge, and
+* the model bench takes the density at the edge as flat down to DC. The
+* OTA alone gives its input-referred noise over the signal band and at the
+* edge.
+*
+* Each servo holds its amplifier's output at vcm. Its inductor is 1 nH for
+* the supply ramp and 1 MH, open at every noise frequency, for the noise.
+* Every source ramps with the supply, and the operating point of each phase
+* must be the state that the ramp reached. noise_startup_mv and
+* noise_phase2_mv say how far they are, and the model bench stops above
+* 10 mV.
 
 .include benches/supplies.inc
 
-* amplifier and branch
+* ----------------------------------------------------------------------------
+* Integrator
+* ----------------------------------------------------------------------------
 XOTA   vdd 0 ibias vcmi inn out vcmi ota
 XSC    vdd 0 vin vcmi vrefp vrefn inn out q p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n sc_branch
 * The servo is held between the rails. Unbounded, it gave an operating
@@ -41,21 +51,55 @@ Vp2d   p2d   0     dc 0
 Vp2dn  p2d_n 0     dc {vdd} pwl(0 0 100n {vdd})
 Vq     q     0     dc 0
 
+* ----------------------------------------------------------------------------
+* OTA alone
+* ----------------------------------------------------------------------------
+* The noise of the vcmi branch is already in the figures of both phases,
+* so it is kept out of the input-referred one. vcmi reaches inp through
+* Lcmn, and Ccmn (1 pF for the ramp, 1 F after it) shorts inp to ground
+* for the noise.
+Ibn    vdd   ibn   10u
+Rshn   vdd   ibn   10meg
+XOTN   vdd 0 ibn inpn innn outn vcmn ota
+Lcmn   vcmn  inpn  1n
+Ccmn   inpn  0     1p
+CLn    outn  0     0.4p
+Esrvn  fbn   0     vol='max(0, min(v(vdd), v(inpn) + v(outn) - v(vcm)))'
+Lsrvn  fbn   innn  1n
+Cacn   innn  acn   1p
+Vacn   acn   0     dc 0 ac 1
+
 .control
 set num_threads=1
 
-* supply ramp with the servo closed
+* edge and band of the estimate
+let noise_edge_hz = 32e6
+let noise_band_low_hz = 1e3
+let noise_band_high_hz = 500e3
+echo "noise_edge_hz = $&noise_edge_hz"
+echo "noise_band_low_hz = $&noise_band_low_hz"
+echo "noise_band_high_hz = $&noise_band_high_hz"
+
+* supply ramp with the servos closed
 tran 1n 400n uic
 let last = length(v(out)) - 1
 let x_ramp = v(xota.x)[last]
 let out_ramp = v(out)[last]
+let xn_ramp = v(xotn.x)[last]
+let outn_ramp = v(outn)[last]
 set x_ramp = "$&x_ramp"
 set out_ramp = "$&out_ramp"
+set xn_ramp = "$&xn_ramp"
+set outn_ramp = "$&outn_ramp"
 
 * operating point against the ramped state
 alter lsrv = 1e6
+alter lsrvn = 1e6
+alter lcmn = 1e6
+alter ccmn = 1
+alter cacn = 1
 op
-let noise_startup_mv = 1000*(abs(v(xota.x) - $x_ramp) + abs(v(out) - $out_ramp))
+let noise_startup_mv = 1000*(abs(v(xota.x) - $x_ramp) + abs(v(out) - $out_ramp) + abs(v(xotn.x) - $xn_ramp) + abs(v(outn) - $outn_ramp))
 echo "noise_startup_mv = $&noise_startup_mv"
 let supply_v = v(vdd)
 set supply = "$&supply_v"
@@ -66,7 +110,7 @@ setplot noise2
 let sample_v = onoise_total
 echo "noise_sample_v = $&sample_v"
 
-* phase 2: S2N and S4 closed, noise at vint
+* phase 2: S2N and S4 closed
 alter vp1 dc = 0
 alter vp1d dc = 0
 alter vp1n dc = $supply
@@ -78,10 +122,34 @@ alter vp2dn dc = 0
 op
 let noise_phase2_mv = 1000*(abs(v(xota.x) - $x_ramp) + abs(v(out) - $out_ramp))
 echo "noise_phase2_mv = $&noise_phase2_mv"
+
+* vint over the whole sweep, low-frequency pile-up included, for reference
 noise v(out) vin dec 20 1k 100g
 setplot noise4
-let transfer_v = onoise_total
-echo "noise_transfer_v = $&transfer_v"
+let vint_v = onoise_total
+echo "noise_vint_v = $&vint_v"
+
+* vint above the edge, and its density at the edge
+noise v(out) vin dec 20 $&noise_edge_hz 100g
+setplot noise6
+let vint_above_v = onoise_total
+echo "noise_vint_above_v = $&vint_above_v"
+setplot noise5
+let vint_edge = onoise_spectrum[0]
+echo "noise_vint_edge_v_rthz = $&vint_edge"
+
+* OTA input-referred over the band, and its density at the edge. A dec
+* sweep stops at its last point under fstop (447 kHz for this band), so
+* the band is swept in 1 kHz steps.
+noise v(outn) vacn lin 500 $&noise_band_low_hz $&noise_band_high_hz
+setplot noise8
+let ota_band_v = inoise_total
+echo "noise_ota_band_v = $&ota_band_v"
+let edge_top = 2*noise_edge_hz
+noise v(outn) vacn dec 10 $&noise_edge_hz $&edge_top
+setplot noise9
+let ota_edge = inoise_spectrum[0]
+echo "noise_ota_edge_v_rthz = $&ota_edge"
 rusage time
 .endc
 .end
