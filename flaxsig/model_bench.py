@@ -253,13 +253,13 @@ def noise_parts(output, gain, oversampling=OVERSAMPLING):
     The transfer part is the noise at vint in phase 2 divided by the charge
     transfer gain, with the density below the deck's edge (fs/2) held at
     its value at the edge. The integrator settles within a phase, so its
-    closed-loop noise is white to well above fs/2, while what rises over
-    that level at low frequency is leakage and flicker noise piling up on
-    Cf over many cycles, which the held phase integrates and the clocked
-    loop does not see as an error of one sample. The flicker part is the
-    OTA's input-referred noise over the band less its white density at the
-    edge, which the transfer part already holds, spread over a whole
-    sample. The three add in power.
+    closed-loop noise is white to well above fs/2. What rises over that
+    level below the edge is leakage and flicker noise piling up on Cf over
+    many cycles, which the clocked loop does not see as an error of one
+    sample, and bias noise through vcmi, which stands on C1's right plate
+    in both phases. The flicker part is the OTA's input-referred noise over
+    the band less its white density at the edge, which the transfer part
+    already holds, spread over a whole sample. The three add in power.
     """
     edge = printed(output, "noise_edge_hz")
     low, high = printed(output, "noise_band_low_hz"), printed(output, "noise_band_high_hz")

@@ -9,9 +9,11 @@ model_noise: noise of the sampling and integrating phases
 * the summing node, and leakage and flicker noise pile up on it at low
 * frequency, where the loop does not see them as an error of one sample.
 * vint is therefore read above fs/2 (noise_edge_hz) and at that edge, and
-* the model bench takes the density at the edge as flat down to DC. The
-* OTA alone gives its input-referred noise over the signal band and at the
-* edge.
+* the model bench takes the density at the edge as flat down to DC. This
+* also cuts the bias noise that reaches vint through vcmi below the edge.
+* vcmi noise slower than a clock period stands alike on C1's right plate in
+* both phases and moves no charge. The OTA alone gives its input-referred
+* noise over the signal band and at the edge.
 *
 * Each servo holds its amplifier's output at vcm. Its inductor is 1 nH for
 * the supply ramp and 1 MH, open at every noise frequency, for the noise.
