@@ -246,29 +246,30 @@ def step_parameters(t, vint, p2, vdd, drive=2 * FULL_SCALE):
             "error": errors[worst] / abs(steps[worst])}
 
 
-def noise_parts(output, gain, oversampling=OVERSAMPLING):
+def noise_parts(output, oversampling=OVERSAMPLING):
     """Input-referred noise of one cycle, an estimate from the noise deck.
 
-    The sample part is the noise across C1 over the whole phase-1 sweep.
-    The transfer part is the noise at vint in phase 2 divided by the charge
-    transfer gain, with the density below the deck's edge (fs/2) held at
-    its value at the edge. The integrator settles within a phase, so its
-    closed-loop noise is white to well above fs/2. What rises over that
-    level below the edge is leakage and flicker noise piling up on Cf over
-    many cycles, which the clocked loop does not see as an error of one
-    sample, and bias noise through vcmi, which stands on C1's right plate
-    in both phases. The flicker part is the OTA's input-referred noise over
-    the band less its white density at the edge, which the transfer part
-    already holds, spread over a whole sample. The three add in power.
+    A cycle moves C1 times the change of the voltage across C1 into Cf, so
+    the noise across C1 at the end of each phase refers to the input as it
+    stands. The sample part is that noise over the whole phase-1 sweep. The
+    transfer part is that noise in phase 2, with the density below the
+    deck's edge (fs/2) held at its value at the edge. The integrator
+    settles within a phase, so its closed-loop noise is white to well above
+    fs/2. What rises over that level below the edge is leakage and flicker
+    noise piling up on Cf over many cycles, which the clocked loop does not
+    see as an error of one sample. The flicker part is the OTA's
+    input-referred noise over the band less its white density at the edge,
+    which the transfer part already holds, spread over a whole sample. The
+    three add in power.
     """
     edge = printed(output, "noise_edge_hz")
     low, high = printed(output, "noise_band_low_hz"), printed(output, "noise_band_high_hz")
     sample = positive("the noise across C1", printed(output, "noise_sample_v"))
-    vint = closed_loop(printed(output, "noise_vint_above_v"),
-                       printed(output, "noise_vint_edge_v_rthz"), edge)
+    transfer = closed_loop(printed(output, "noise_transfer_above_v"),
+                           printed(output, "noise_transfer_edge_v_rthz"), edge)
     band = excess(printed(output, "noise_ota_band_v"), printed(output, "noise_ota_edge_v_rthz"),
                   low, high)
-    parts = {"sample": sample, "transfer": vint / gain, "flicker": per_sample(band, oversampling)}
+    parts = {"sample": sample, "transfer": transfer, "flicker": per_sample(band, oversampling)}
     parts["total"] = math.hypot(*parts.values())
     return parts
 
@@ -305,7 +306,7 @@ def main():
     output = run("noise", "benches/model/noise.sp")
     noise_startup = ramped_state(output, "noise_startup_mv")
     noise_phase2 = ramped_state(output, "noise_phase2_mv")
-    noise = noise_parts(output, step["gain"])
+    noise = noise_parts(output)
 
     run("zero", "benches/offset.sp")
     bits, vint_at = decisions(folder, "offset.txt", vdd, OFFSET_FIRST, OFFSET_RUN)

@@ -39,11 +39,11 @@ RECOVERY_CAP = 256
 
 
 def variant(folder, deck, name, replacements):
-    """Copy of a deck in the run folder with exact lines replaced."""
+    """Copy of a deck in the run folder with every instance of each text replaced."""
     text = Path(deck).read_text()
     for old, new in replacements.items():
-        if text.count(old) != 1:
-            raise SimulationError(f"{deck}: '{old}' found {text.count(old)} times, once expected")
+        if old not in text:
+            raise SimulationError(f"{deck}: '{old}' not found")
         text = text.replace(old, new)
     path = folder / f"{name}_deck.sp"
     path.write_text(text)
@@ -122,7 +122,7 @@ def main():
     output = run("noise", deck)
     noise_startup = ramped_state(output, "noise_startup_mv")
     noise_phase2 = ramped_state(output, "noise_phase2_mv")
-    noise = noise_parts(output, step1["gain"])
+    noise = noise_parts(output)
 
     # offset of the first integrator
     run("offset1", "benches/model/offset1.sp")

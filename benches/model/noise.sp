@@ -4,16 +4,16 @@ model_noise: noise of the sampling and integrating phases
 * ============================================================================
 * ngspice's devices are silent in transient analysis, so the model's noise
 * is an estimate from .noise, with the switch gates held at the levels of
-* one phase. The noise across C1 in phase 1 is read from 1 kHz to 100 GHz,
-* all of which the sampling folds into the band. In phase 2 only Cf holds
-* the summing node, and leakage and flicker noise pile up on it at low
-* frequency, where the loop does not see them as an error of one sample.
-* vint is therefore read above fs/2 (noise_edge_hz) and at that edge, and
-* the model bench takes the density at the edge as flat down to DC. This
-* also cuts the bias noise that reaches vint through vcmi below the edge.
-* vcmi noise slower than a clock period stands alike on C1's right plate in
-* both phases and moves no charge. The OTA alone gives its input-referred
-* noise over the signal band and at the edge.
+* one phase. The charge that a cycle moves into Cf is C1 times the change of
+* the voltage across C1 from the end of phase 1 to the end of phase 2, so
+* the noise across C1 in each phase is the noise of one sample referred to
+* the input. In phase 1 it is read from 1 kHz to 100 GHz, all of which the
+* sampling folds into the band. In phase 2 only Cf holds the summing node,
+* and leakage and flicker noise pile up on it at low frequency, where the
+* loop does not see them as an error of one sample. The noise across C1 is
+* therefore read above fs/2 (noise_edge_hz) and at that edge, and the model
+* bench takes the density at the edge as flat down to DC. The OTA alone
+* gives its input-referred noise over the signal band and at the edge.
 *
 * Each servo holds its amplifier's output at vcm. Its inductor is 1 nH for
 * the supply ramp and 1 MH, open at every noise frequency, for the noise.
@@ -125,20 +125,21 @@ op
 let noise_phase2_mv = 1000*(abs(v(xota.x) - $x_ramp) + abs(v(out) - $out_ramp))
 echo "noise_phase2_mv = $&noise_phase2_mv"
 
-* vint over the whole sweep, low-frequency pile-up included, for reference
-noise v(out) vin dec 20 1k 100g
+* across C1 over the whole sweep, low-frequency pile-up included, for
+* reference
+noise v(xsc.cl, xsc.cr) vin dec 20 1k 100g
 setplot noise4
-let vint_v = onoise_total
-echo "noise_vint_v = $&vint_v"
+let transfer_v = onoise_total
+echo "noise_transfer_v = $&transfer_v"
 
-* vint above the edge, and its density at the edge
-noise v(out) vin dec 20 $&noise_edge_hz 100g
+* across C1 above the edge, and its density at the edge
+noise v(xsc.cl, xsc.cr) vin dec 20 $&noise_edge_hz 100g
 setplot noise6
-let vint_above_v = onoise_total
-echo "noise_vint_above_v = $&vint_above_v"
+let transfer_above_v = onoise_total
+echo "noise_transfer_above_v = $&transfer_above_v"
 setplot noise5
-let vint_edge = onoise_spectrum[0]
-echo "noise_vint_edge_v_rthz = $&vint_edge"
+let transfer_edge = onoise_spectrum[0]
+echo "noise_transfer_edge_v_rthz = $&transfer_edge"
 
 * OTA input-referred over the band, and its density at the edge. A dec
 * sweep stops at its last point under fstop (447 kHz for this band), so
