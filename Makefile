@@ -146,10 +146,11 @@ sdm2-long: setup layout pex
 
 # Datasheet plots from a whole run; RUN names it in every caption
 SPEC ?= build/signoff/sdm/spec
+SPEC2 ?= build/signoff/sdm2/spec
 RUN  ?= make test in this folder
 
 plots: setup
-	$(PYTHON) -m flaxsig.plots $(SPEC) doc "$(RUN)"
+	$(PYTHON) -m flaxsig.plots $(SPEC) doc "$(RUN)" $(SPEC2)
 
 clean:
 	rm -rf build

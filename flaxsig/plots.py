@@ -1,10 +1,12 @@
 # ============================================================================
 # plots.py   Datasheet plots from the runs of one sign-off
 # ============================================================================
-"""usage: python3 -m flaxsig.plots SPEC_DIR DOC_DIR RUN_NAME
+"""usage: python3 -m flaxsig.plots SPEC_DIR DOC_DIR RUN_NAME [SPEC2_DIR]
 
 SPEC_DIR is build/signoff/sdm/spec of a whole run (or of a clone), and
-RUN_NAME names that run in each plot's caption line.
+RUN_NAME names that run in each plot's caption line. SPEC2_DIR, the
+build/signoff/sdm2/spec of the same run, adds the plots of the
+second-order loop beside the first.
 """
 
 import re
@@ -22,6 +24,7 @@ import numpy as np
 from scipy.signal import get_window
 
 from flaxsig.model import read_params, run_model
+from flaxsig.model2 import read_params2, run_model2
 from flaxsig.post import HOLD_END, decisions
 from flaxsig.records import crossings, read_wrdata
 from flaxsig.settling import FINAL_WINDOW
@@ -92,6 +95,41 @@ def sndr_level(sweeps, doc):
     # The sweep records name their own source run, not the run of the others
     save(figure, doc / "sndr_level.png",
          f"model, make model-sweeps at {TYPICAL}, source in doc/model_sweeps_{TYPICAL}.md")
+
+
+def spectra2(spec, spec2, doc, run):
+    """Model spectra of both loops with their own parameters at typical."""
+    work = Path("build/plots")
+    work.mkdir(parents=True, exist_ok=True)
+    params, _ = read_params(spec / "model" / TYPICAL / "model_params.txt")
+    params2, _ = read_params2(spec2 / "model2" / TYPICAL / "model2_params.txt")
+    first, _ = run_model(params, work, 8192, amplitude=0.5 * params.full_scale, tone_bin=19)
+    second, _, _ = run_model2(params2, work, 8192, amplitude=0.5 * params2.full_scale, tone_bin=19)
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for record, label in ((first, "first order, sdm"), (second, "second order, sdm2")):
+        frequency, level = psd_dbfs(record)
+        axis.semilogx(frequency, level, lw=0.7, label=label)
+    axis.axvline(BAND, color="0.5", ls="--", lw=0.8)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Power per bin (dBFS)")
+    axis.set_title("Model spectra at -6 dBFS, 148.4 kHz, 8192 cycles, typical corner")
+    axis.legend(fontsize=7)
+    save(figure, doc / "spectrum2.png", f"{run}: model benches of sdm and sdm2 at {TYPICAL}")
+
+
+def sndr_level2(sweeps, sweeps2, doc):
+    figure, axis = plt.subplots(figsize=(5.2, 3.4))
+    for folder, label in ((sweeps, "first order"), (sweeps2, "second order")):
+        table = np.loadtxt(folder / "sndr_level.txt")
+        axis.plot(table[:, 0], table[:, 1], "o-", ms=3, label=f"SNDR, {label}")
+    axis.set_xlabel("Input level (dBFS)")
+    axis.set_ylabel("dB in 500 kHz")
+    axis.set_title("Model SNDR against input level, typical corner")
+    axis.legend(fontsize=7)
+    save(figure, doc / "sndr_level2.png",
+         f"model, make model-sweeps and make model2-sweeps at {TYPICAL}, sources in "
+         f"doc/model_sweeps_{TYPICAL}.md and doc/model2_sweeps_{TYPICAL}.md")
 
 
 def integrator_step(spec, doc, run):
@@ -176,7 +214,7 @@ def offsets(spec, doc, run):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) not in (4, 5):
         raise SystemExit(__doc__)
     spec, doc, run = Path(argv[1]), Path(argv[2]), argv[3]
     spectra(spec, doc, run)
@@ -188,6 +226,13 @@ def main(argv):
         sndr_level(sweeps, doc)
     else:
         print(f"no {sweeps / 'sndr_level.txt'}: run make model-sweeps for the level plot")
+    if len(argv) == 5:
+        spectra2(spec, Path(argv[4]), doc, run)
+        sweeps2 = Path("build/model2_sweeps") / TYPICAL
+        if (sweeps / "sndr_level.txt").exists() and (sweeps2 / "sndr_level.txt").exists():
+            sndr_level2(sweeps, sweeps2, doc)
+        else:
+            print("no level sweeps of both loops: run make model-sweeps and make model2-sweeps")
 
 
 if __name__ == "__main__":
