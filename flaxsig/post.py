@@ -90,8 +90,13 @@ def loops2(folder):
 # Integrator step
 # ----------------------------------------------------------------------------
 
-def held_steps(t, vint, p2, vdd, prefix=""):
-    """Settling of the two held phase-2 steps, the last two rises of p2."""
+def held_steps(t, vint, p2, vdd, prefix="", strict=True):
+    """Settling of the two held phase-2 steps, the last two rises of p2.
+
+    A step that never settles stops the script when strict, and otherwise
+    leaves its settling figures out, so that their rows fail as unmeasured
+    while the step sizes still print.
+    """
     starts = crossings(t, p2, vdd / 2, rising=True)
     ends = crossings(t, p2, vdd / 2, rising=False)
     if starts.size < 2:
@@ -103,10 +108,17 @@ def held_steps(t, vint, p2, vdd, prefix=""):
         keep = t <= stop
         step = (sample(t, vint, [stop]) - sample(t, vint, [start]))[0]
         sense = "rise" if step > 0 else "fall"
-        times.append(settle_time(t[keep], vint[keep], start))
         show(f"{prefix}step_{sense}_mv", 1e3 * step)
+        try:
+            times.append(settle_time(t[keep], vint[keep], start))
+        except ValueError as error:
+            if strict:
+                raise
+            print(f"{prefix}step_{sense}: {error}", file=sys.stderr)
+            continue
         show(f"{prefix}settle_{sense}_ns", 1e9 * times[-1])
-    show(f"{prefix}settle_ns", 1e9 * max(times))
+    if len(times) == 2:
+        show(f"{prefix}settle_ns", 1e9 * max(times))
 
 
 def integrator_step(folder, vdd):
@@ -119,8 +131,8 @@ def steps2(folder, vdd):
     """Held steps of both integrators of sdm2, each against its own phase 2."""
     record = read_wrdata(folder / "steps2.txt")
     t, (vint1, p2, vint2, q2) = record.time, record.values.T
-    held_steps(t, vint1, p2, vdd, "int1_")
-    held_steps(t, vint2, q2, vdd, "int2_")
+    held_steps(t, vint1, p2, vdd, "int1_", strict=False)
+    held_steps(t, vint2, q2, vdd, "int2_", strict=False)
 
 
 # ----------------------------------------------------------------------------
