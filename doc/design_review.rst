@@ -478,3 +478,80 @@ injection of the NMOS-only switches, and estimated that S4 must cancel S3's
 charge to within about 15%; the nominal offset of run L (-2.09 mV at ff, 1.32 V, 105 C, against
 -6.5 mV before, and -2.23 mV at worst, at tt) and its sigma (1.89 mV)
 cover it.
+
+6. Review of the second-order plan
+==================================
+
+The plan of the second-order loop (the architecture, section 10) was
+reviewed against the specification before the loop was built. The reviewer
+worked cases with ideal and leaky loops in Python and ran no circuit. The
+table gives its findings, S1 to S5, and the fault of the model bench's noise
+estimate found while the plan was written, N1, each with the fix that was
+built and the run or test that covers it. Run N is the whole run of `.ci/run`
+that the README cites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - CI would not land on a 2-core machine: about 217 CPU-minutes before
+       sdm2, and about 28 more with it, against at most 240 from two cores
+       in 120 minutes.
+     - blocks landing
+     - sdm came to 140 CPU-minutes in the redesign (shorter offset records,
+       a step ceiling of 200 ps away from the strobe), and its clock fault
+       now reruns one run in place of fifteen. sdm2 adds its own benches
+       (design notes 7.7, with the two-worker schedule).
+     - CPU total printed by .ci/run (run N: RUN_N_CPU)
+   * - S2
+     - sdm2 ran on transistors at typical alone.
+     - blocks rows
+     - The model bench of sdm2 runs the transistors at +FS/4 at every
+       corner, 512 counted cycles at typical and 128 elsewhere, and the
+       density row holds at every corner. 512 cycles at the other four
+       corners are a make target (`make sdm2-long`).
+     - function_corners of signoff/sdm2.toml at five corners;
+       doc/sdm2_long.md
+   * - S3
+     - The second integrator with C2 = 100 fF, C3 = 50 fF and Cf2 = 200 fF
+       has a feedback factor of 0.32 and misses the 7 ns step at ss, 105 C.
+     - blocks a row
+     - C2 = 200 fF and C3 = 100 fF on one right plate with one S3/S4 pair,
+       Cf2 = 400 fF. At 10 uA its 0.2 V step still took 7.13 ns at ss,
+       1.08 V, 105 C, poly bcs, so ibias2 is 12 uA (design notes 7.2).
+     - integrator1_settling and integrator2_settling at five corners and
+       both temperature ends
+   * - S4
+     - An overload limit of 32 cycles fails in the plan's own clipped model.
+     - wrong limit
+     - 64 cycles after 64 cycles at +FS or -FS DC with the corner's offset,
+       and after a full-scale sine.
+     - tests/test_model2.py; overload_recovery of signoff/sdm2.toml at five
+       corners
+   * - S5
+     - The power of about 2 mW did not follow from the plan's budget.
+     - low
+     - Not taken, because the plan's budget predates the measured first
+       loop. The measured figure is quoted.
+     - power of signoff/sdm2.toml at typical
+   * - N1
+     - The model bench's noise deck integrated the integrating phase's
+       output noise at vint from 1 kHz, where only Cf holds the summing
+       node, so leakage and flicker noise piled up on Cf, and vint's noise
+       was referred to the input by k although part of it only tracks the
+       summing node. The estimate read 1.34 to 2.49 mV a sample in run L.
+     - wrong figure
+     - A sampled-noise estimate (datasheet section 9): the noise across C1
+       in each phase, the integrating phase's part above fs/2 with the
+       density there held flat to DC, and the OTA's in-band flicker noise
+       as the sample noise that gives the same in-band power. Both models
+       take it.
+     - tests/test_noise.py (kT/C of an RC network within 2%, a pole on a
+       leaky integrator, a flicker band), tests/test_model_bench.py, and
+       the model rows of both configurations in run N

@@ -31,9 +31,14 @@ XOTA   vdd 0 ibias vcmi inn out vcmi ota
 XSC    vdd 0 vin vcmi vrefp vrefn inn out q p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n sc_branch
 * The servo is held between the rails. Unbounded, it gave an operating
 * point with inn at -1.4 V, which turned S4 on through its gate at 0 V and
-* pulled vcmi below ground with the amplifier off.
+* pulled vcmi below ground with the amplifier off. Its 1 kohm damps the
+* inductor against the summing node; without it the servo rang through the
+* ramp with Cf at 400 fF at ss, 1.08 V, -40 C, 70 mV from the operating
+* point. The inductor is open at every noise frequency, so the resistor
+* adds no noise.
 Esrv   fb    0     vol='max(0, min(v(vdd), v(vcmi) + v(out) - v(vcm)))'
-Lsrv   fb    inn   1n
+Lsrv   fb    fbr   1n
+Rsrv   fbr   inn   1k
 * about 20 fF: the comparator's input pair and kickback dummies on vint and
 * the vint wire, the load that out sees besides Cf in the modulator
 CL     out   0     20f
