@@ -96,19 +96,19 @@ set rec2v = loop2_v_p2.txt
 set rec2i = loop2_i_p2.txt
 repeat 2
   alter vinj1 acmag = 1
-  ac dec 40 1meg 10g
+  ac dec 20 10meg 10g
   wrdata $rec1v v(net1) v(pin1) i(vinj1)
   alter vinj1 acmag = 0
   alter iinj1 acmag = 1
-  ac dec 40 1meg 10g
+  ac dec 20 10meg 10g
   wrdata $rec1i v(net1) v(pin1) i(vinj1)
   alter iinj1 acmag = 0
   alter vinj2 acmag = 1
-  ac dec 40 1meg 10g
+  ac dec 20 10meg 10g
   wrdata $rec2v v(net2) v(pin2) i(vinj2)
   alter vinj2 acmag = 0
   alter iinj2 acmag = 1
-  ac dec 40 1meg 10g
+  ac dec 20 10meg 10g
   wrdata $rec2i v(net2) v(pin2) i(vinj2)
   alter iinj2 acmag = 0
 
