@@ -1524,3 +1524,40 @@ the first integrator in a first-order loop (benches/model/offset1.sp),
 because the second integrator's offset moves only the level about which
 vint1 settles. The model starts from vint1, vint2 and the last decision of
 the transistors at the first counted strobe.
+
+7.7 Noise of the second-order loop
+----------------------------------
+
+The sampled-noise estimate (datasheet section 9) reads 0.28 to 0.96 mV a
+sample for sdm2's first integrator over the five corners (model bench on
+commit 79dd17b), against 0.18 to 0.23 mV of kT/C for C1. The cold corners
+are near kT/C and the flicker part. At the hot corners the bias noise of the
+OTA's vcmi branch dominates: it reaches vcmi up to about 13 MHz, where R9
+and M9's gate end it, and it stands on C1's right plate in both phases. At
+ff, 1.32 V, 105 C the parts are 0.69 mV sampling, 0.58 mV integrating and
+0.34 mV flicker, and the model's SNDR at -6 dBFS reads 59.7 dB against the
+design's own 60 dB. Three changes were tried against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - Change
+     - Noise at ff, 1.32 V, 105 C
+     - Cost
+   * - 10 pF from vcmi to vss in sc_branch1
+     - 0.58 mV at tt (0.81 mV before)
+     - the first integrator's step took 10 to 14 ns at every corner,
+       because vcmi then recovers from each switch kick with 20 ns
+   * - 2 pF from vcmi to vss
+     - 0.85 mV (0.96 mV before)
+     - the first step took 7.74 ns at ss, 1.08 V, 105 C, poly bcs
+   * - ibias1 at 12 uA
+     - 0.93 mV
+     - 0.2 mW, and 0.1 dB
+
+The source sits inside the drawn core: R9 (50 kohm) with M9's gate is the
+filter that keeps the tail's kick off vcmi (note 6.2), and its noise,
+kT/C of M9's gate, passes to vcmi through node A and M13. A capacitor on
+M9's gate inside the core would lower it, and is not drawn. The row stays
+in signoff/pending with its figure.
