@@ -511,22 +511,50 @@ redesigned circuit, the fault read 2.35% FS.
 =================
 
 ngspice's devices are silent in transient analysis, so the model's noise is
-an estimate from .noise, not a simulated noise. The circuit ramps up with
-its switches held in the sampling phase, and the operating point of each
-phase is checked against the ramped state. The noise across C1 in the
-sampling phase is integrated from 1 kHz to 100 GHz, all of which the
-sampling folds into the band, and so is the noise at vint in the
-integrating phase, which is referred to the input by k. The model adds the
-root sum of both to every input sample as white Gaussian noise with a fixed
-seed. In run L it reads 1.34 to 2.49 mV rms a sample, the largest at ff,
-1.32 V, 105 C. The estimate is pessimistic. The integrating phase's part
-from 1 kHz to 100 kHz comes mostly from the gate and junction leakage noise
-of S4 into inn and the flicker noise of the vcmi branch, which the two
-phases of the modulator largely cancel, and it is 1.2 of the 1.5 mV at vint
-at ff, 1.32 V, 105 C in the run of design note 5.4. Over the 64 bins of
-the band, 2.5 mV leaves the noise about 50 dB under a -6 dBFS tone, close
-to the quantization noise, which is why the model's SNDR reads 45.8 to
-47.9 dB over the corners of run L against the 50.8 dB of an ideal loop.
+an estimate from .noise, not a simulated noise. It is added to every input
+sample as white Gaussian noise with a fixed seed. The circuit ramps up with
+its switches held in the levels of one phase, and the operating point of
+each phase is checked against the ramped state. A cycle moves C1 times the
+change of the voltage across C1 into Cf, so the noise across C1 at the end
+of each phase refers to the input as it stands. The estimate adds three
+parts in power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Simulation
+   * - Sampling
+     - noise across C1 in phase 1 from 1 kHz to 100 GHz, all of which the
+       sampling folds into the band
+   * - Integrating
+     - noise across C1 in phase 2 above fs/2 (32 MHz), with the density at
+       32 MHz held flat down to DC
+   * - Flicker
+     - the OTA's input-referred noise over 1 kHz to 500 kHz less its white
+       density at 32 MHz, as the sample noise that puts the same power into
+       the band (8 times its in-band rms at an OSR of 64)
+
+The integrator settles within a phase, so its closed-loop noise is white
+to well above fs/2. Below that, leakage and flicker noise pile up on Cf,
+the only capacitor on the summing node in phase 2, over many cycles, which
+the clocked loop does not see as an error of one sample. The rule recovers
+kT/C of an RC network within 2%, and drops such a pile-up in a test case
+(tests/test_noise.py).
+
+In run N the estimate reads RUNN_NOISE_RANGE a sample over the five corners
+of the first-order loop, against 0.18 to 0.23 mV of kT/C for C1, and the
+largest figure is at ff, 1.32 V, 105 C, with RUNN_NOISE_FF. The cold corners
+are near kT/C and the flicker part. At the hot corners the bias noise of the
+OTA's vcmi branch dominates, because it reaches vcmi up to about 13 MHz and
+stands on C1's right plate in both phases (design notes 7.7). The estimate
+counts that noise in both phases as if the two were unrelated, so it stays
+on the pessimistic side.
+
+The estimate of run L integrated the noise at vint in phase 2 from 1 kHz
+and referred it to the input by k. That counted the pile-up on Cf, and the
+part of vint that only follows the summing node, and read 1.34 to 2.49 mV a
+sample (design review, N1).
 
 10. From a dual +-1.8 V supply to one 1.2 V supply
 ===================================================
@@ -558,3 +586,143 @@ to 1.32 V as follows.
 - Power. The modulator draws 1.23 mW at tt, 1.20 V, 27 C (spectrum
   bench, run L), with the OTA at about 0.98 mA of supply current, against
   the 1.5 mW of the published OTA alone at +-1.8 V (Table II).
+
+11. Second-order loop sdm2
+==========================
+
+11.1 Description
+----------------
+
+sdm2 is a second top cell beside sdm. It keeps sdm's leaf blocks, phases,
+references and full scale of +-0.3 V, and adds a second delaying
+integrator in the Boser-Wooley arrangement. With u the input, v = +-0.3 V
+the DAC level and y1, y2 the integrator outputs about vcm, each cycle does
+
+.. math::
+
+   y_1[n+1] = y_1[n] + a_1 (u[n] - v[n]), \qquad
+   y_2[n+1] = y_2[n] + a_2 (y_1[n] - b_2 v[n])
+
+with v[n] = +0.3 V when y2[n] > 0. The coefficients a1 = 1/4, a2 = 1/2 and
+b2 = 2 a1 = 1/2 give the noise transfer (1 - z^-1)^2. The first
+integrator's gain is a quarter and not sdm's half, because with a half y1
+swings +-0.47 V at -3 dBFS, outside the +-0.45 V where the OTA keeps its
+gain at 1.08 V. The ideal loop reads about 69 dB at -6 dBFS in the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - First integrator
+     - ota, C1 = 100 fF sampling vin and the DAC level as in sdm, Cf1 =
+       400 fF
+   * - Second integrator
+     - ota, C2 = 200 fF sampling vint1 against vcm and C3 = 100 fF taking
+       the DAC level against vcm, on one right plate with one boosted
+       S3/S4 pair, Cf2 = 400 fF
+   * - Clock
+     - two clock_gen cells on clk, one for each integrator, so that each
+       carries sdm's load
+   * - Comparator, latch
+     - sdm's cells, the comparator on vint2 against vcm
+
+::
+
+          ┌───────────────┐ vint1 ┌───────────────┐ vint2
+ vin ────►│ integrator1   ├──────►│ integrator2   ├────► comparator ──► sr_latch ──► dout
+          │ C1/Cf1 = 1/4  │       │ C2/Cf2 = 1/2  │      (against vcm,        │
+          │ ota, ibias1   │       │ C3/Cf2 = 1/4  │       strobe p1)          │
+          └───────▲───────┘       │ ota, ibias2   │                          │
+                  │               └───────▲───────┘                          │
+                  │ vdac                  │ vdac                             │
+                  └───────────────────────┴──── vrefp or vrefn, chosen by q ◄┘
+ clk ── clock_gen ── phases of integrator1 and the comparator
+ clk ── clock_gen ── phases of integrator2
+
+Both OTAs are the drawn core, simulated from its extraction, each with its
+own bench current and its own zero-tracking chain. The second OTA runs at
+12 uA, because at 10 uA its 0.2 V step took 7.13 ns at ss, 1.08 V, 105 C,
+poly bcs (design notes 7.2).
+
+11.2 Pins
+---------
+
+The top cell sdm2 has sdm's pins with a second bias input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - one supply of 1.08 to 1.32 V
+   * - clk
+     - input
+     - 64 MHz clock, rail to rail
+   * - ibias1
+     - input
+     - 10 uA into the first OTA's bias diode
+   * - ibias2
+     - input
+     - 12 uA into the second OTA's bias diode
+   * - vin
+     - input
+     - analog input, full scale vcm +- 0.3 V
+   * - vcm
+     - input
+     - mid-rail analog ground, the comparator's threshold and the second
+       integrator's reference
+   * - vrefp, vrefn
+     - input
+     - feedback references, vcm + 0.3 V and vcm - 0.3 V
+   * - dout
+     - output
+     - bitstream, one bit a clock cycle
+
+11.3 Results
+------------
+
+The specification names no rows for the second-order loop, so the rows of
+signoff/sdm2.toml are the design's own, at sdm's five corners. The table
+gives the worst figure of each over the corners and temperatures that the
+row names, from run N (section 5). Transistor figures simulate both OTAs
+from the extracted core and the other blocks from their schematics.
+
+RUNN_SDM2_TABLE
+
+RUNN_SDM2_TEXT
+
+11.4 Model
+----------
+
+model/sdm2.sv is the second-order loop in real-number SystemVerilog, one
+step a cycle, with the first-order model's laws in each integrator: the
+charge law with the OTA's gain at the present output, slewing then one
+pole, and clipping at the swing. The second integrator's charge law takes
+both its input capacitors, so its feedback factor holds C2 and C3. Its
+model bench (`model2` in signoff/sdm2.toml) makes the parameters at each
+corner from both OTAs' gain tables (10 and 12 uA), the comparator, the held
+steps of both integrators, the noise of the first integrator and the offset
+of the first integrator in a first-order loop. It starts the model from
+vint1, vint2 and the last decision of the transistors at the first counted
+strobe. After 64 cycles at +FS or -FS DC with the corner's offset, or a
+full-scale sine, the model's integrators return within 0.3 V of their
+centres within RUNN_RECOVERY cycles.
+
+The model spectra of both loops at the typical corner, each with its own
+parameters of run N, and their SNDR against the input level are plotted
+below.
+
+.. image:: spectrum2.png
+   :width: 80%
+
+.. image:: sndr_level2.png
+   :width: 70%
+
+11.5 Long records
+-----------------
+
+RUNN_LONG_TEXT

@@ -9,7 +9,9 @@ right-half-plane zero is cancelled by an NMOS in triode. Its gate comes from a
 diode that stands on a replica of the output stage's gate, so Rz tracks
 (1/gm6)(CL + Cc)/Cc over process, supply and temperature. The right-plate
 switches S3 and S4 are single NMOS with boosted gates, so that the summing
-node carries little more than C1, Cf and the pair.
+node carries little more than C1, Cf and the pair. A second-order loop,
+sdm2, is built beside it from the same cells and the same drawn amplifier
+(datasheet section 11).
 
 ## Block diagram
 
@@ -30,18 +32,27 @@ node carries little more than C1, Cf and the pair.
 ```
 
 Each block is one hand-written SPICE subcircuit in `cells/`. `ota`,
-`sc_branch`, `comparator`, `sr_latch` and `clock_gen` are the leaf cells, and
-`integrator` and `sdm` are the levels above them.
+`sc_branch`, `boost_switch`, `dac_switch`, `comparator`, `sr_latch` and
+`clock_gen` are the leaf cells, and `integrator` and `sdm` are the levels
+above them. sdm2 adds the branches `sc_branch1` and `sc_branch2`, the
+levels `integrator1` and `integrator2`, and its top cell.
 
 | Block | Ports |
 |---|---|
 | ota | vdd vss ibias inp inn out vcmi |
 | sc_branch | vdd vss vin vcmi vrefp vrefn inn out q p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n |
+| boost_switch | vdd vss a b ph |
+| dac_switch | vdd vss vrefp vrefn cl q p2d p2d_n |
 | comparator | vdd vss clk inp inn s_n r_n |
 | sr_latch | vdd vss s_n r_n q q_n |
 | clock_gen | vdd vss clk p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n |
 | integrator | vdd vss ibias vin vrefp vrefn q p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n vint |
 | sdm | vdd vss clk ibias vin vcm vrefp vrefn dout |
+| sc_branch1 | vdd vss vin vcmi vrefp vrefn inn out q p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n |
+| sc_branch2 | vdd vss vint1 vcm vcmi vrefp vrefn inn out q p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n |
+| integrator1 | vdd vss ibias vin vrefp vrefn q p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n vint1 |
+| integrator2 | vdd vss ibias vint1 vcm vrefp vrefn q p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n vint2 |
+| sdm2 | vdd vss clk ibias1 ibias2 vin vcm vrefp vrefn dout |
 
 ## Results
 
@@ -112,6 +123,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 
 ```
 make            # installs the Python packages, then runs the modulator at +FS/4 at tt, 1.2 V, 27 C
+make sdm2       # the second-order loop at tt: its blocks, 512 transistor cycles at +FS/4 and the model beside them
 make spectrum   # SNDR of a -6 dBFS tone and the power at tt, 1.2 V, 27 C
 make test       # pytest, the OTA layout, then signoff run on each configuration
 make layout     # draws the OTA core into build/layout/ota.gds
@@ -120,6 +132,8 @@ make picture    # renders doc/ota_layout.png from the layout
 make crossings  # short benches at the 40 crossings of the ranges, tables in doc/
 make low-input  # the modulator at -0.75 FS, a run too long for CI
 make model-sweeps CORNER=tt_1p20V_27C  # model bench at one corner, then long model records
+make model2-sweeps CORNER=tt_1p20V_27C # the same for the second-order loop
+make sdm2-long  # sdm2's transistor spectrum at tt and its density over 512 cycles at the other corners, in doc/sdm2_long.md
 make model-hot  # the model at ss and ff, 1.08 V, 105 C, tabled in doc/model_hot.md
 make long-spectrum  # the transistor spectrum over 2048 counted cycles at tt, tabled in doc/long_spectrum.md
 make plots SPEC=build/signoff/sdm/spec RUN="name of the run"  # datasheet plots in doc/
@@ -158,5 +172,5 @@ run since the step limit at the strobe came in.
 | `model/` | real-number SystemVerilog models of the first-order modulator and of the second-order loop (sdm2), each with its file-driven testbench |
 | `flaxsig/` | measurement code (records, settling, bitstream, spectrum, compensation zero and pole), the post scripts of the benches, the runners of both models with the overload recovery of the second-order loop, the model bench and the plot script |
 | `tests/` | pytest of the measurement code and the layout rule script; `tests/faults/` holds the planted faults |
-| `signoff/` | sign-off configurations (the modulator, the drawn OTA core, the model's planted fault), the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the modulator, the second-order loop, the drawn OTA core), the locked limits and the pending list |
 | `doc/` | datasheet, design review record, design notes and generated tables |
