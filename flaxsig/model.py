@@ -15,6 +15,7 @@ from flaxsig.spectrum import sndr
 
 MODEL_DIR   = Path(__file__).resolve().parent.parent / "model"
 SOURCES     = (MODEL_DIR / "sdm.sv", MODEL_DIR / "sdm_tb.sv")
+INCLUDES    = (MODEL_DIR / "rnm_common.svh", MODEL_DIR / "rnm_tb.svh")
 FS          = 64e6
 F_BAND      = 500e3
 TONE_BIN    = 19        # prime, 148.4 kHz at 8192 cycles, 0.30 of the band
@@ -108,22 +109,25 @@ def check_gain_table(name, rows):
     return tuple(checked)
 
 
-def check_params(params):
-    """Return a ModelParams with plain float and int fields from params.
+def check_fields(params, params_type, positive, not_negative, swings, table_keys):
+    """Return a params_type with plain float and int fields and checked gain tables.
 
-    params is a ModelParams or a mapping of its field names. Raises
-    ValueError for an unknown or missing field or any invalid value.
+    params is a params_type or a mapping of its field names. positive and
+    not_negative name fields checked for sign, swings holds (low, high)
+    pairs that must be in order, and table_keys names the gain tables.
+    Raises ValueError for an unknown or missing field or any invalid value.
     """
     if isinstance(params, Mapping):
-        names = {f.name for f in fields(ModelParams)}
+        names = {f.name for f in fields(params_type)}
         if set(params) != names:
             raise ValueError(f"unknown fields {sorted(set(params) - names)}, "
                              f"missing fields {sorted(names - set(params))}")
-        params = ModelParams(**params)
-    if not isinstance(params, ModelParams):
-        raise ValueError(f"params must be a ModelParams or a mapping, got {type(params)}")
+        params = params_type(**params)
+    if not isinstance(params, params_type):
+        raise ValueError(f"params must be a {params_type.__name__} or a mapping, "
+                         f"got {type(params)}")
     values = {}
-    for name in SCALAR_KEYS:
+    for name in (f.name for f in fields(params_type) if f.name not in table_keys):
         value = getattr(params, name)
         values[name] = (check_integer(name, value) if name in INTEGER_KEYS
                         else check_finite(name, value))
@@ -131,15 +135,28 @@ def check_params(params):
         raise ValueError(f"q0 must be 0 or 1, got {values['q0']}")
     if not -2**31 <= values["seed"] < 2**31:
         raise ValueError(f"seed must fit in 32 bits, got {values['seed']}")
-    for name in ("full_scale", "gain", "t_settle", "slew"):
+    for name in positive:
         if values[name] <= 0.0:
             raise ValueError(f"{name} must be positive, got {values[name]}")
-    for name in ("tau", "noise_rms", "cmp_hysteresis"):
+    for name in not_negative:
         if values[name] < 0.0:
             raise ValueError(f"{name} must not be negative, got {values[name]}")
-    if values["vint_min"] >= values["vint_max"]:
-        raise ValueError("vint_min must lie below vint_max")
-    return ModelParams(**values, ota_gain=check_gain_table("ota_gain", params.ota_gain))
+    for low, high in swings:
+        if values[low] >= values[high]:
+            raise ValueError(f"{low} must lie below {high}")
+    tables = {name: check_gain_table(name, getattr(params, name)) for name in table_keys}
+    return params_type(**values, **tables)
+
+
+def check_params(params):
+    """Return a ModelParams with plain float and int fields from params.
+
+    params is a ModelParams or a mapping of its field names. Raises
+    ValueError for an unknown or missing field or any invalid value.
+    """
+    return check_fields(params, ModelParams, ("full_scale", "gain", "t_settle", "slew"),
+                        ("tau", "noise_rms", "cmp_hysteresis"), (("vint_min", "vint_max"),),
+                        ("ota_gain",))
 
 
 def check_stimulus(cycles, dc, amplitude, tone_bin):
@@ -235,17 +252,21 @@ def read_params(path):
 # ----------------------------------------------------------------------------
 
 def compile_sources(workdir, sources, image_name):
-    """Compile sources into workdir/image_name unless the image is newer than all of them."""
+    """Compile sources into workdir/image_name unless the image is newer than all of them.
+
+    The include files in INCLUDES count as sources for the age check.
+    """
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise RuntimeError("iverilog and vvp (Icarus Verilog) are needed on PATH "
                            "to run the model")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / image_name
-    if image.is_file() and all(image.stat().st_mtime >= s.stat().st_mtime for s in sources):
+    if image.is_file() and all(image.stat().st_mtime >= s.stat().st_mtime
+                               for s in (*sources, *INCLUDES)):
         return image
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
-                            capture_output=True, text=True)
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(MODEL_DIR), "-o", str(image),
+                             *map(str, sources)], capture_output=True, text=True)
     if result.returncode != 0:
         image.unlink(missing_ok=True)
         raise RuntimeError(f"iverilog failed:\n{result.stdout}{result.stderr}")

@@ -2,7 +2,6 @@
 # model2.py   Parameter files and runs of the second-order model
 # ============================================================================
 
-from collections.abc import Mapping
 from dataclasses import asdict, dataclass, fields, replace
 from pathlib import Path
 
@@ -15,8 +14,8 @@ from flaxsig.model import (
     MODEL_DIR,
     STIMULUS_KEYS,
     TONE_BIN,
+    check_fields,
     check_finite,
-    check_gain_table,
     check_integer,
     check_stimulus,
     compile_sources,
@@ -35,6 +34,7 @@ INTEGER_KEYS = ("q0", "seed")
 TABLE_KEYS   = ("ota_gain1", "ota_gain2")
 POSITIVE     = ("full_scale", "gain1", "gain2", "gain3", "t_settle", "slew1", "slew2")
 NOT_NEGATIVE = ("tau1", "tau2", "noise_rms", "cmp_hysteresis")
+SWINGS       = (("y1_min", "y1_max"), ("y2_min", "y2_max"))
 
 RECOVERY_DRIVE  = 64
 RECOVERY_WINDOW = 256
@@ -109,34 +109,7 @@ def check_params2(params):
     params is a Model2Params or a mapping of its field names. Raises
     ValueError for an unknown or missing field or any invalid value.
     """
-    if isinstance(params, Mapping):
-        names = {f.name for f in fields(Model2Params)}
-        if set(params) != names:
-            raise ValueError(f"unknown fields {sorted(set(params) - names)}, "
-                             f"missing fields {sorted(names - set(params))}")
-        params = Model2Params(**params)
-    if not isinstance(params, Model2Params):
-        raise ValueError(f"params must be a Model2Params or a mapping, got {type(params)}")
-    values = {}
-    for name in SCALAR_KEYS:
-        value = getattr(params, name)
-        values[name] = (check_integer(name, value) if name in INTEGER_KEYS
-                        else check_finite(name, value))
-    if values["q0"] not in (0, 1):
-        raise ValueError(f"q0 must be 0 or 1, got {values['q0']}")
-    if not -2**31 <= values["seed"] < 2**31:
-        raise ValueError(f"seed must fit in 32 bits, got {values['seed']}")
-    for name in POSITIVE:
-        if values[name] <= 0.0:
-            raise ValueError(f"{name} must be positive, got {values[name]}")
-    for name in NOT_NEGATIVE:
-        if values[name] < 0.0:
-            raise ValueError(f"{name} must not be negative, got {values[name]}")
-    for first, last in (("y1_min", "y1_max"), ("y2_min", "y2_max")):
-        if values[first] >= values[last]:
-            raise ValueError(f"{first} must lie below {last}")
-    tables = {name: check_gain_table(name, getattr(params, name)) for name in TABLE_KEYS}
-    return Model2Params(**values, **tables)
+    return check_fields(params, Model2Params, POSITIVE, NOT_NEGATIVE, SWINGS, TABLE_KEYS)
 
 
 # ----------------------------------------------------------------------------

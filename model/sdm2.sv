@@ -18,8 +18,8 @@ module sdm2 (
     output real y2
 );
 
-    localparam integer MAX_ROWS = 64;
-    localparam real    TWO_PI   = 6.283185307179586;
+    localparam integer STAGES = 2;
+    localparam string  MODEL  = "sdm2";
 
     // Parameters
     real    full_scale;
@@ -45,98 +45,11 @@ module sdm2 (
     real    y2_min;
     real    y2_max;
 
-    // OTA gain tables, each kept sorted by output level
-    real    ota_vout [0:1][0:MAX_ROWS-1];
-    real    ota_gain [0:1][0:MAX_ROWS-1];
-    integer ota_rows [0:1] = '{0, 0};
-
     // State
     reg     q_prev;
     integer seed_state;
 
-    // ------------------------------------------------------------------------
-    // Gain tables, noise and settling
-    // ------------------------------------------------------------------------
-
-    task add_ota_gain(input integer stage, input real vout, input real gain_vv);
-        integer i;
-        begin
-            if (ota_rows[stage] >= MAX_ROWS)
-                $fatal(1, "sdm2: more than %0d ota_gain%0d rows", MAX_ROWS, stage + 1);
-            i = ota_rows[stage];
-            while (i > 0 && ota_vout[stage][i-1] > vout) begin
-                ota_vout[stage][i] = ota_vout[stage][i-1];
-                ota_gain[stage][i] = ota_gain[stage][i-1];
-                i = i - 1;
-            end
-            if (i > 0 && ota_vout[stage][i-1] == vout)
-                $fatal(1, "sdm2: two ota_gain%0d rows at %g V", stage + 1, vout);
-            ota_vout[stage][i] = vout;
-            ota_gain[stage][i] = gain_vv;
-            ota_rows[stage] = ota_rows[stage] + 1;
-        end
-    endtask
-
-    function real gain_at(input integer stage, input real v);
-        integer i, last;
-        real    result;
-        begin
-            last = ota_rows[stage] - 1;
-            if (v <= ota_vout[stage][0]) begin
-                result = ota_gain[stage][0];
-            end else if (v >= ota_vout[stage][last]) begin
-                result = ota_gain[stage][last];
-            end else begin
-                i = 0;
-                while (v >= ota_vout[stage][i+1])
-                    i = i + 1;
-                result = ota_gain[stage][i]
-                         + (ota_gain[stage][i+1] - ota_gain[stage][i])
-                         * (v - ota_vout[stage][i])
-                         / (ota_vout[stage][i+1] - ota_vout[stage][i]);
-            end
-            gain_at = result;
-        end
-    endfunction
-
-    // Uniform in (0, 1] from one $random draw on seed_state
-    task uniform(output real value);
-        reg [31:0] bits;
-        begin
-            bits = $random(seed_state);
-            value = (bits + 1.0) / 4294967296.0;
-        end
-    endtask
-
-    // One Gaussian sample of unit rms (Box-Muller, two draws)
-    task gaussian(output real value);
-        real r1, r2;
-        begin
-            uniform(r1);
-            uniform(r2);
-            value = $sqrt(-2.0 * $ln(r1)) * $cos(TWO_PI * r2);
-        end
-    endtask
-
-    // Part of the step left unsettled after t_settle
-    function real settle_error(input real delta, input real tau, input real slew);
-        real size, sign, t_slew;
-        begin
-            size = (delta < 0.0) ? -delta : delta;
-            sign = (delta < 0.0) ? -1.0 : 1.0;
-            if (tau == 0.0) begin
-                settle_error = 0.0;
-            end else if (size <= slew * tau) begin
-                settle_error = delta * $exp(-t_settle / tau);
-            end else begin
-                t_slew = size / slew - tau;
-                if (t_slew >= t_settle)
-                    settle_error = delta - sign * slew * t_settle;
-                else
-                    settle_error = sign * slew * tau * $exp(-(t_settle - t_slew) / tau);
-            end
-        end
-    endfunction
+    `include "rnm_common.svh"
 
     // ------------------------------------------------------------------------
     // Reset and cycle

@@ -16,7 +16,6 @@
 module sdm_tb;
 
     localparam integer N_KEYS = 18;
-    localparam real    TWO_PI = 6.283185307179586;
 
     reg  clk = 1'b0;
     reg  rst = 1'b0;
@@ -27,77 +26,40 @@ module sdm_tb;
 
     sdm dut (.clk(clk), .rst(rst), .vin(vin), .q(q), .vint_dec(vint_dec), .vint(vint));
 
-    // Stimulus
-    integer cycles;
-    real    dc;
-    real    amplitude;
-    integer tone_bin;
-
-    // Parsing
-    string  params_file, out_file, line, name, tok1, tok2, tok3, rest;
-    integer fd_in, fd_out, count, line_no, i, k, key;
-    integer seen [0:N_KEYS-1];
-    string  key_names [0:N_KEYS-1];
-    real    value, value2;
-    integer ivalue;
-
-    // Number of a scalar key, -1 for an unknown one
-    function integer key_index(input string key_name);
-        integer j;
-        begin
-            key_index = -1;
-            for (j = 0; j < N_KEYS; j = j + 1)
-                if (key_name == key_names[j])
-                    key_index = j;
-        end
-    endfunction
+    `include "rnm_tb.svh"
 
     function integer is_integer_key(input integer index);
         is_integer_key = (index == 3 || index == 8 || index == 14 || index == 17);
     endfunction
 
-    // Stop on a token holding "_", which $sscanf would skip in a number
-    task refuse_underscore(input string token);
-        integer j;
-        begin
-            for (j = 0; j < token.len(); j = j + 1)
-                if (token[j] == "_")
-                    $fatal(1, "%s line %0d: bad number '%s'", params_file, line_no, token);
-        end
+    task set_key(input integer index);
+        case (index)
+            0:  dut.full_scale     = value;
+            1:  dut.gain           = value;
+            2:  dut.vint0          = value;
+            3:  dut.q0             = ivalue;
+            4:  dut.offset         = value;
+            5:  dut.cmp_offset     = value;
+            6:  dut.cmp_hysteresis = value;
+            7:  dut.noise_rms      = value;
+            8:  dut.seed           = ivalue;
+            9:  dut.tau            = value;
+            10: dut.slew           = value;
+            11: dut.t_settle       = value;
+            12: dut.vint_min       = value;
+            13: dut.vint_max       = value;
+            14: cycles             = ivalue;
+            15: dc                 = value;
+            16: amplitude          = value;
+            17: tone_bin           = ivalue;
+        endcase
     endtask
 
-    // Parse one finite real token, or stop
-    task parse_real(input string token, output real result);
-        integer n;
-        string  junk;
-        begin
-            refuse_underscore(token);
-            n = $sscanf(token, "%g%s", result, junk);
-            if (n != 1 || result != result || result > 1.0e300 || result < -1.0e300)
-                $fatal(1, "%s line %0d: bad number '%s'", params_file, line_no, token);
-        end
-    endtask
-
-    // Parse one integer token, or stop
-    task parse_integer(input string token, output integer result);
-        integer n;
-        string  junk;
-        begin
-            refuse_underscore(token);
-            n = $sscanf(token, "%d%s", result, junk);
-            if (n != 1)
-                $fatal(1, "%s line %0d: bad integer '%s'", params_file, line_no, token);
-        end
+    task write_cycle;
+        $fwrite(fd_out, "%0d %.17e\n", q, vint_dec);
     endtask
 
     initial begin
-        if (!$value$plusargs("params=%s", params_file))
-            $fatal(1, "no +params=FILE given");
-        if (!$value$plusargs("out=%s", out_file))
-            $fatal(1, "no +out=FILE given");
-        fd_in = $fopen(params_file, "r");
-        if (fd_in == 0)
-            $fatal(1, "cannot open parameter file %s", params_file);
         key_names[0]  = "full_scale";
         key_names[1]  = "gain";
         key_names[2]  = "vint0";
@@ -116,80 +78,9 @@ module sdm_tb;
         key_names[15] = "dc";
         key_names[16] = "amplitude";
         key_names[17] = "tone_bin";
-        for (i = 0; i < N_KEYS; i = i + 1)
-            seen[i] = 0;
-
-        // Read the parameter file
-        line_no = 0;
-        while ($fgets(line, fd_in) > 0) begin
-            line_no = line_no + 1;
-            for (i = 0; i < line.len(); i = i + 1)
-                if (line[i] == "#") begin
-                    if (i == 0)
-                        line = "";
-                    else
-                        line = line.substr(0, i - 1);
-                    break;
-                end
-            count = $sscanf(line, "%s %s %s %s", name, tok1, tok2, tok3);
-            if (count > 0) begin
-                if (name == "ota_gain") begin
-                    if (count != 3)
-                        $fatal(1, "%s line %0d: ota_gain needs VOUT and GAIN",
-                               params_file, line_no);
-                    parse_real(tok1, value);
-                    parse_real(tok2, value2);
-                    if (!(value2 > 0.0))
-                        $fatal(1, "%s line %0d: ota gain must be positive",
-                               params_file, line_no);
-                    dut.add_ota_gain(value, value2);
-                end else begin
-                    key = key_index(name);
-                    if (key < 0)
-                        $fatal(1, "%s line %0d: unknown key '%s'", params_file, line_no, name);
-                    if (count != 2)
-                        $fatal(1, "%s line %0d: '%s' needs one value",
-                               params_file, line_no, name);
-                    if (seen[key])
-                        $fatal(1, "%s line %0d: '%s' given twice", params_file, line_no, name);
-                    seen[key] = 1;
-                    if (is_integer_key(key))
-                        parse_integer(tok1, ivalue);
-                    else
-                        parse_real(tok1, value);
-                    case (key)
-                        0:  dut.full_scale     = value;
-                        1:  dut.gain           = value;
-                        2:  dut.vint0          = value;
-                        3:  dut.q0             = ivalue;
-                        4:  dut.offset         = value;
-                        5:  dut.cmp_offset     = value;
-                        6:  dut.cmp_hysteresis = value;
-                        7:  dut.noise_rms      = value;
-                        8:  dut.seed           = ivalue;
-                        9:  dut.tau            = value;
-                        10: dut.slew           = value;
-                        11: dut.t_settle       = value;
-                        12: dut.vint_min       = value;
-                        13: dut.vint_max       = value;
-                        14: cycles             = ivalue;
-                        15: dc                 = value;
-                        16: amplitude          = value;
-                        17: tone_bin           = ivalue;
-                    endcase
-                end
-            end
-        end
-        $fclose(fd_in);
+        read_params;
 
         // Checks
-        for (i = 0; i < N_KEYS; i = i + 1)
-            if (!seen[i])
-                $fatal(1, "%s: key '%s' missing", params_file, key_names[i]);
-        if (dut.ota_rows < 1)
-            $fatal(1, "%s: no ota_gain row", params_file);
-        if (cycles < 1)
-            $fatal(1, "%s: cycles must be positive", params_file);
         if (dut.q0 != 0 && dut.q0 != 1)
             $fatal(1, "%s: q0 must be 0 or 1", params_file);
         if (!(dut.full_scale > 0.0 && dut.gain > 0.0
@@ -200,22 +91,7 @@ module sdm_tb;
         if (!(dut.vint_min < dut.vint_max))
             $fatal(1, "%s: vint_min must lie below vint_max", params_file);
 
-        fd_out = $fopen(out_file, "w");
-        if (fd_out == 0)
-            $fatal(1, "cannot open output file %s", out_file);
-
-        // Run
-        #1 rst = 1'b1;
-        #1 rst = 1'b0;
-        for (k = 0; k < cycles; k = k + 1) begin
-            vin = dc + amplitude * $sin(TWO_PI * tone_bin * k / cycles);
-            #4 clk = 1'b1;
-            #1 $fwrite(fd_out, "%0d %.17e\n", q, vint_dec);
-            #2 clk = 1'b0;
-            #1;
-        end
-        $fclose(fd_out);
-        $finish;
+        run_stimulus;
     end
 
 endmodule
