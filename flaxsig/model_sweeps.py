@@ -134,7 +134,7 @@ def main(argv):
               "| Tone (kHz) | SNDR (dB) | SNR (dB) |", "|---|---|---|"]
     lines += [f"| {f / 1e3:.1f} | {s:.1f} | {n:.1f} |" for f, s, n in tones]
     lines += ["", "## Start state and noise seed at -6 dBFS", "",
-              f"{len(START_STATES)} start states of {loop.start[:-2]} and {len(SEEDS)} seeds.", "",
+              f"{len(START_STATES)} start states of {loop.start.rstrip('0').rstrip('_')} and {len(SEEDS)} seeds.", "",
               "| Figure | SNDR (dB) |", "|---|---|",
               f"| Lowest | {np.min(sndrs):.1f} |", f"| Median | {np.median(sndrs):.1f} |",
               f"| Highest | {np.max(sndrs):.1f} |", ""]
