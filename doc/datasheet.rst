@@ -121,10 +121,13 @@ the temperature range at each corner.
 ==========
 
 The table gives the worst figure of each row over the corners and
-temperatures that the row names. Every figure comes from run L, one whole
-run of `.ci/run` on a clean clone of commit b8234f9, and says whether it is
+temperatures that the row names. Every figure comes from run O, one whole
+run of `.ci/run` on a clean clone of commit 0b3661b, and says whether it is
 a transistor figure with the extracted OTA core or a model figure with the
-parameters that the model bench made at the same corner in that run.
+parameters that the model bench made at the same corner in that run. The
+transistor figures equal those of run L, the run before the second-order
+loop, because the first-order circuit did not change. The model figures
+moved with the sampled-noise estimate of section 9.
 
 .. list-table::
    :header-rows: 1
@@ -216,13 +219,13 @@ parameters that the model bench made at the same corner in that run.
      - extracted OTA, modulator
    * - SNDR, -6 dBFS, 8192 cycles
      - 42 dB min
-     - 45.8 dB
-     - sf, 1.08 V, -40 C, bcs
+     - 46.9 dB
+     - ss, 1.08 V, 105 C, poly bcs
      - model
    * - SNR, -3 dBFS (stretch)
      - 50 dB min
-     - 50.3 dB
-     - ff, 1.32 V, 105 C
+     - 51.2 dB
+     - sf, 1.08 V, -40 C, bcs
      - model
    * - Model against transistors at +FS/4
      - 1% FS max
@@ -237,12 +240,12 @@ the counted cycles.
 
 The transistor SNDR is the signal over the in-band integral of the first-
 order noise shape fitted to the bins from the band edge to fs/8, with the
-raw figure of the in-band bins beside it (44.0 dB in run L, whose in-band
+raw figure of the in-band bins beside it (44.0 dB in run O, whose in-band
 bins read 3.6 dB over the fitted shape, against a bound of 12 dB). The run
 also fails when no lossless first-order loop with a DC and a tone input
 gives the same decisions with a margin of -0.04 of a feedback step or more,
 which catches a leaky integrator that the in-band bins do not show. The
-transistor record of run L reads +0.0016. The plot below compares the
+transistor record of run O reads +0.0016. The plot below compares the
 transistor record with the model's at the same corner. Its levels are power
 per bin, so the model's longer record reads 9 dB lower in its noise.
 
@@ -257,11 +260,13 @@ fitted shape and 47.6 dB from its 16 in-band bins, 1.3 dB under the fit.
 It took 3419 s of analysis time, which is why CI runs the 1024-cycle record.
 
 The model's SNDR moves with its start state and noise seed. At the typical
-corner it reads 44.7 to 49.0 dB (median 46.9 dB) over seven start states of
+corner it reads 46.5 to 50.0 dB (median 48.3 dB) over seven start states of
 vint and five seeds, and it is plotted against the input level below, from
 `make model-sweeps` with the parameters that the model bench made at that
-corner in a `signoff sim` run of commit 2b672f8, whose circuits and benches
-equal those of run L (doc/model_sweeps_tt_1p20V_27C.md).
+corner in a `signoff sim` run on a clean clone of commit 79dd17b, whose
+first-order circuits, benches and model equal those of run O
+(doc/model_sweeps_tt_1p20V_27C.md). Before the sampled-noise estimate the
+same sweep read 44.7 to 49.0 dB (median 46.9 dB).
 
 .. image:: sndr_level.png
    :width: 70%
@@ -317,7 +322,7 @@ charged to vdd while the switch's phase is low and is lifted by the phase,
 and a PMOS pass device hands the boosted node to the gate. The gate reaches
 1.47 to 1.75 V over the corners (integrator_step records on the schematic),
 so Vgs is 0.93 to 1.26 V, and S3 and S4 read 0.17 to 0.40 kohm (switch
-bench, extracted OTA core, run L). A small delay chain orders the boost's edges from the switch's own
+bench, extracted OTA core, run O). A small delay chain orders the boost's edges from the switch's own
 phase, so that every gate oxide stays within the supply in steady state
 (1.36 V at most, for tens of picoseconds at each edge at ff, 1.32 V), and
 the wells of the boosted PMOS follow the higher of vdd and the boosted
@@ -384,7 +389,7 @@ through the corner's models and the extracted OTA core.
    * - Comparator offset and hysteresis
      - comparator and latch on a 0.125 mV-a-strobe ramp up and down
    * - Systematic input offset
-     - the whole modulator at zero input, 64 counted cycles
+     - the whole modulator at zero input, 16 counted cycles after 8
    * - Noise
      - .noise of the sampling and integrating phases (section 9)
 
@@ -395,10 +400,11 @@ equivalent ones densities, which removes the start and end states. The
 model's SNDR is taken from 8192 cycles with a coherent -6 dBFS tone in bin
 19 (148.4 kHz) and a periodic Hann window, so the band holds 64 bins.
 
-The parameters that the model bench printed at the five corners of run L,
+The parameters that the model bench printed at the five corners of run O,
 with the model's figures from them, are copied below. k is the
 charge-transfer gain, A the OTA's gain at mid-rail, and the offset the
-systematic input offset of the zero-input run.
+systematic input offset of the zero-input run. Against run L only the
+noise and the figures that follow from it moved (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -419,55 +425,57 @@ systematic input offset of the zero-input run.
      - 1.37
      - 451
      - -2.23
-     - 2181
-     - 0.137
-     - 47.4
-     - 50.6
+     - 801
+     - 0.131
+     - 48.9
+     - 52.7
    * - ss_1p08V_m40C
      - 0.498
      - 59.6
      - 1.41
      - 325
      - -1.54
-     - 1343
-     - 0.102
-     - 47.4
-     - 52.4
+     - 279
+     - 0.106
+     - 48.1
+     - 52.5
    * - ff_1p32V_105C
      - 0.500
      - 57.5
      - 1.28
      - 424
      - -2.09
-     - 2494
-     - 0.195
-     - 47.9
-     - 50.3
+     - 945
+     - 0.188
+     - 48.4
+     - 54.0
    * - ss_1p08V_105C_poly_bcs
      - 0.497
      - 56.2
      - 1.46
      - 274
      - -1.54
-     - 1962
-     - 0.080
-     - 46.1
-     - 50.6
+     - 750
+     - 0.075
+     - 46.9
+     - 52.3
    * - sf_1p08V_m40C_bcs
      - 0.499
      - 59.4
      - 1.32
      - 415
      - -1.30
-     - 1456
-     - 0.023
-     - 45.8
-     - 51.8
+     - 324
+     - 0.028
+     - 48.4
+     - 51.2
 
 M6 leaves saturation first when hot at low supply, so the model was also
 run once at slow and at fast transistors at 1.08 V and 105 C with typical
-passives (`make model-hot` on commit 2b672f8, the circuits of run L, which
-writes doc/model_hot.md; its runs
+passives (`make model-hot` on a clean clone of commit f136fa8, which
+writes doc/model_hot.md; its first-order circuits, benches and model equal
+those of run O but for a damping resistor in the noise deck's servo, which
+moved no noise figure by more than 0.01% in a check at tt; its runs
 simulate the extracted OTA core, although signoff's table reads "on the
 schematic" for a configuration without drawn checks). The swing where the
 OTA's gain stays at 2 or more ends at vcm + 0.45 V at ss and vcm + 0.5 V at
@@ -483,29 +491,26 @@ ff, and at vcm - 0.5 V at both, in a sweep that reaches 0.55 V either side.
      - A at vcm (dB)
      - slew (V/us)
    * - ss, 1.08 V, 105 C
-     - 47.7
-     - 50.5
-     - 0.010
+     - 49.4
+     - 53.5
+     - 0.017
      - 56.1
-     - 282
+     - 281
    * - ff, 1.08 V, 105 C
-     - 47.8
-     - 52.3
-     - 0.087
+     - 47.4
+     - 53.2
+     - 0.097
      - 55.5
-     - 349
+     - 348
 
-The agreement row is what catches a sampling error that the model does not
-carry. With the input switch S1 on the early phase and the right-plate
-switch S3 on the delayed one (a planted fault of signoff/sdm.toml, held to
-the row model_agreement_typical),
-the input switch's channel charge stays on C1. In a trial run of the model
-bench at tt, 1.20 V, 27 C with that slip the zero-input offset became
--21.0 mV, which the model takes in, but the input-dependent part of the
-charge is a gain error that it does not carry: the transistors' density at
-+FS/4 was 0.6019 against the model's 0.5900, 2.39% FS against the limit of
-1% FS, while the model's SNDR stayed at 49.0 dB. In run L, on the
-redesigned circuit, the fault read 2.35% FS.
+With the input switch S1 on the early phase and the right-plate switch S3
+on the delayed one (a planted fault of signoff/sdm.toml), the input
+switch's channel charge stays on C1. The model takes in the zero-input
+offset that this leaves, but not the input-dependent part of the charge,
+so the agreement row saw the slip as 2.35% FS in run L. The same slip
+moves the nominal offset at tt, 1.20 V, 27 C to -27.9 mV, outside the
++-15 mV window, so the fault is now held to the typical offset row, which
+catches it in one run of 25 cycles in place of the model bench's 529.
 
 9. Noise estimate
 =================
@@ -542,9 +547,10 @@ the clocked loop does not see as an error of one sample. The rule recovers
 kT/C of an RC network within 2%, and drops such a pile-up in a test case
 (tests/test_noise.py).
 
-In run N the estimate reads RUNN_NOISE_RANGE a sample over the five corners
+In run O the estimate reads 0.28 to 0.94 mV a sample over the five corners
 of the first-order loop, against 0.18 to 0.23 mV of kT/C for C1, and the
-largest figure is at ff, 1.32 V, 105 C, with RUNN_NOISE_FF. The cold corners
+largest figure is at ff, 1.32 V, 105 C, with 0.69 mV from sampling, 0.55 mV
+from integrating and 0.34 mV from flicker. The cold corners
 are near kT/C and the flicker part. At the hot corners the bias noise of the
 OTA's vcmi branch dominates, because it reaches vcmi up to about 13 MHz and
 stands on C1's right plate in both phases (design notes 7.7). The estimate
@@ -554,7 +560,9 @@ on the pessimistic side.
 The estimate of run L integrated the noise at vint in phase 2 from 1 kHz
 and referred it to the input by k. That counted the pile-up on Cf, and the
 part of vint that only follows the summing node, and read 1.34 to 2.49 mV a
-sample (design review, N1).
+sample (design review, N1). With the sampled estimate the first-order
+model's SNDR reads 46.9 to 48.9 dB over the corners, against 45.8 to
+47.9 dB in run L.
 
 10. From a dual +-1.8 V supply to one 1.2 V supply
 ===================================================
@@ -584,7 +592,7 @@ to 1.32 V as follows.
   with it, so the chain is fed by a 10 uA current into the diode Mb, and
   every current of the OTA is a finger count of that diode.
 - Power. The modulator draws 1.23 mW at tt, 1.20 V, 27 C (spectrum
-  bench, run L), with the OTA at about 0.98 mA of supply current, against
+  bench, run O), with the OTA at about 0.98 mA of supply current, against
   the 1.5 mW of the published OTA alone at +-1.8 V (Table II).
 
 11. Second-order loop sdm2
@@ -607,7 +615,8 @@ with v[n] = +0.3 V when y2[n] > 0. The coefficients a1 = 1/4, a2 = 1/2 and
 b2 = 2 a1 = 1/2 give the noise transfer (1 - z^-1)^2. The first
 integrator's gain is a quarter and not sdm's half, because with a half y1
 swings +-0.47 V at -3 dBFS, outside the +-0.45 V where the OTA keeps its
-gain at 1.08 V. The ideal loop reads about 69 dB at -6 dBFS in the band.
+gain at 1.08 V. The ideal model reads 68 to 72 dB at -6 dBFS in the band
+over three start states (tests/test_model2.py).
 
 .. list-table::
    :header-rows: 1
@@ -622,8 +631,8 @@ gain at 1.08 V. The ideal loop reads about 69 dB at -6 dBFS in the band.
        the DAC level against vcm, on one right plate with one boosted
        S3/S4 pair, Cf2 = 400 fF
    * - Clock
-     - two clock_gen cells on clk, one for each integrator, so that each
-       carries sdm's load
+     - two clock_gen cells on clk, one for each integrator, so that neither
+       carries more than sdm's load
    * - Comparator, latch
      - sdm's cells, the comparator on vint2 against vcm
 
@@ -688,12 +697,151 @@ The top cell sdm2 has sdm's pins with a second bias input.
 The specification names no rows for the second-order loop, so the rows of
 signoff/sdm2.toml are the design's own, at sdm's five corners. The table
 gives the worst figure of each over the corners and temperatures that the
-row names, from run N (section 5). Transistor figures simulate both OTAs
+row names, from run O (section 5). Transistor figures simulate both OTAs
 from the extracted core and the other blocks from their schematics.
 
-RUNN_SDM2_TABLE
+.. list-table::
+   :header-rows: 1
 
-RUNN_SDM2_TEXT
+   * - Figure
+     - Limit
+     - Worst
+     - Worst corner
+     - Source
+   * - Phase margin of the first OTA in its own loop, both phases
+     - 60 deg min
+     - 77.4 deg
+     - ff, 1.32 V at -40 C, phase 1
+     - extracted OTAs, loops2
+   * - Phase margin of the second OTA in its own loop, both phases
+     - 60 deg min
+     - 80.6 deg
+     - ff, 1.32 V at -40 C, phase 1
+     - extracted OTAs, loops2
+   * - First integrator's step of 0.15 V to 1%
+     - 7 ns max
+     - 4.84 ns
+     - ss, 1.08 V, 105 C, poly bcs
+     - extracted OTAs, steps2
+   * - Second integrator's step of 0.2 V to 1%
+     - 7 ns max
+     - 6.66 ns
+     - ss, 1.08 V, 105 C, poly bcs
+     - extracted OTAs, steps2
+   * - Second integrator's step, ideally -0.2 V
+     - -220 to -180 mV
+     - -207 mV
+     - tt, 1.20 V at 105 C
+     - extracted OTAs, steps2
+   * - Non-overlap of the second clock generator
+     - 150 to 400 ps
+     - 164 to 375 ps
+     - ff, 1.32 V, 105 C and ss, 1.08 V, -40 C
+     - clock_gen bench with the second branch's loads
+   * - Ones density at +FS/4, 128 counted cycles (512 at typical)
+     - 0.600 to 0.650
+     - 0.617 to 0.625
+     - ss, 1.08 V, -40 C (0.617)
+     - extracted OTAs, model bench
+   * - Model against transistors at +FS/4, 512 cycles
+     - 1% FS max
+     - 0.057% FS
+     - tt, 1.20 V, 27 C
+     - model and extracted OTAs, model bench
+   * - SNDR, -6 dBFS, 8192 cycles
+     - 60 dB min
+     - 59.7 dB, missed
+     - ff, 1.32 V, 105 C
+     - model
+   * - SNR, -3 dBFS (stretch)
+     - 60 dB min
+     - 62.3 dB
+     - ff, 1.32 V, 105 C
+     - model
+   * - Return after overload
+     - 64 cycles max
+     - 12 cycles
+     - sf, 1.08 V, -40 C, bcs
+     - model
+   * - Power at +FS/4
+     - 3.0 mW max
+     - 2.64 mW
+     - tt, 1.20 V, 27 C
+     - extracted OTAs, model bench
+
+The model bench's figures at each corner are given below. The noise is the
+estimate of section 9 for the first integrator, and the density is the raw
+ones density of the counted cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - counted
+     - density
+     - offset (mV)
+     - noise (uV)
+     - agreement (% FS)
+     - SNDR (dB)
+     - SNR (dB)
+     - power (mW)
+   * - tt_1p20V_27C
+     - 512
+     - 0.623
+     - -1.36
+     - 809
+     - 0.057
+     - 61.6
+     - 63.4
+     - 2.64
+   * - ss_1p08V_m40C
+     - 128
+     - 0.617
+     - -1.41
+     - 279
+     - 0.094
+     - 68.3
+     - 69.2
+     - 1.91
+   * - ff_1p32V_105C
+     - 128
+     - 0.625
+     - -1.04
+     - 963
+     - 0.038
+     - 59.7
+     - 62.3
+     - 3.48
+   * - ss_1p08V_105C_poly_bcs
+     - 128
+     - 0.625
+     - -0.91
+     - 758
+     - 0.033
+     - 61.6
+     - 63.8
+     - 2.11
+   * - sf_1p08V_m40C_bcs
+     - 128
+     - 0.625
+     - -1.09
+     - 324
+     - 0.083
+     - 66.4
+     - 66.5
+     - 2.13
+
+The agreement at the corners other than typical is taken over 128 cycles
+and is printed but not held to a row. The model's SNDR misses the design's
+own 60 dB at ff, 1.32 V, 105 C, where the bias noise of the first OTA's vcmi
+sets the noise of a sample (design notes 7.7), and the row stands in
+signoff/pending. Each figure is one seed and one start state; at the typical
+corner 35 of them read 58.3 to 61.4 dB (median 59.5 dB, section 11.4), so
+the loop sits at the 60 dB row at the hot and typical corners alike. At the cold corners, where the noise is near kT/C and the
+flicker part, the loop reads 66 to 68 dB. The planted fault of
+signoff/sdm2.toml, C3 on swapped phases, puts the DAC charge into the second
+integrator with the wrong sign, and its step reads -4.7 mV against -180 to
+-220 mV in run O.
 
 11.4 Model
 ----------
@@ -710,11 +858,17 @@ of the first integrator in a first-order loop. It starts the model from
 vint1, vint2 and the last decision of the transistors at the first counted
 strobe. After 64 cycles at +FS or -FS DC with the corner's offset, or a
 full-scale sine, the model's integrators return within 0.3 V of their
-centres within RUNN_RECOVERY cycles.
+centres within 5 to 12 cycles over the corners of run O.
 
 The model spectra of both loops at the typical corner, each with its own
-parameters of run N, and their SNDR against the input level are plotted
-below.
+parameters of run O, are plotted below with their SNDR against the input
+level. The second order's sweep runs `python3 -m flaxsig.model_sweeps` (the
+second step of `make model2-sweeps`) on the parameters of run O
+(doc/model2_sweeps_tt_1p20V_27C.md), and reads 58.3 to 61.4 dB (median 59.5 dB) over seven start
+states of y2 and five seeds at -6 dBFS, and 60.4 to 61.6 dB over tones from
+23 to 477 kHz. The first order's is that of section 5. The in-band floor of
+the second order is the white noise of the estimate, not the shaped
+quantization noise.
 
 .. image:: spectrum2.png
    :width: 80%
@@ -725,4 +879,14 @@ below.
 11.5 Long records
 -----------------
 
-RUNN_LONG_TEXT
+`make sdm2-long` (doc/sdm2_long.md, a clean clone of commit 093386d, whose
+sdm2 circuits and benches equal those of run O) runs the transistors over
+longer records outside CI. The spectrum of 1024 counted cycles with a
+-6 dBFS tone at 312.5 kHz reads 67.5 dB from the fitted second-order shape
+and 67.0 dB from its in-band bins at tt, 1.20 V, 27 C, with 2.63 mW. The
+transistors carry no noise in a transient run, so this figure holds the
+quantization noise and the distortion alone. The density at +FS/4 over 512
+counted cycles reads 0.621 to 0.625 at the other four corners (equivalent
+inputs 73.3 to 73.9 mV against 75 mV). The four 512-cycle runs took 1224 to
+1363 s of analysis time each and the spectrum 2394 s, with five runs
+sharing the machine.

@@ -1529,14 +1529,15 @@ the transistors at the first counted strobe.
 ----------------------------------
 
 The sampled-noise estimate (datasheet section 9) reads 0.28 to 0.96 mV a
-sample for sdm2's first integrator over the five corners (model bench on
-commit 79dd17b), against 0.18 to 0.23 mV of kT/C for C1. The cold corners
+sample for sdm2's first integrator over the five corners (run O), against 0.18 to 0.23 mV of kT/C for C1. The cold corners
 are near kT/C and the flicker part. At the hot corners the bias noise of the
 OTA's vcmi branch dominates: it reaches vcmi up to about 13 MHz, where R9
 and M9's gate end it, and it stands on C1's right plate in both phases. At
 ff, 1.32 V, 105 C the parts are 0.69 mV sampling, 0.58 mV integrating and
 0.34 mV flicker, and the model's SNDR at -6 dBFS reads 59.7 dB against the
-design's own 60 dB. Three changes were tried against it.
+design's own 60 dB. The figure is one seed and one start state; at tt,
+1.20 V, 27 C, where the row reads 61.6 dB, 35 seeds and starts read 58.3 to
+61.4 dB (median 59.5 dB). Three changes were tried against it.
 
 .. list-table::
    :header-rows: 1
@@ -1561,3 +1562,111 @@ filter that keeps the tail's kick off vcmi (note 6.2), and its noise,
 kT/C of M9's gate, passes to vcmi through node A and M13. A capacitor on
 M9's gate inside the core would lower it, and is not drawn. The row stays
 in signoff/pending with its figure.
+
+7.8 Run time with sdm2
+----------------------
+
+Run O (`.ci/run` on a clean clone of commit 0b3661b with an empty HOME,
+nothing else on the machine) took 2574 s, 43 minutes, on 8 cores, and
+195.2 CPU-minutes of analysis time in 264 ngspice runs: 0.6 for ota, 142.9
+for sdm and 51.7 for sdm2. sdm stays within its 150, but the whole misses
+the 180 that a 2-core machine allows. The table gives each bench's share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Bench
+     - CPU-min
+     - Runs
+   * - sdm model
+     - 48.5
+     - five corners, each a 529-cycle transistor record and the blocks
+   * - sdm modulator
+     - 42.5
+     - five 529-cycle transistor records
+   * - sdm offset
+     - 22.5
+     - 48 mismatch samples and five nominal runs of 25 cycles
+   * - sdm spectrum
+     - 17.2
+     - one 1041-cycle record at typical
+   * - sdm integrator_step, clock_gen, comparator, ota_ac, switch_ron
+     - 11.6
+     - the short benches at three temperatures
+   * - sdm faults
+     - 0.6
+     - one offset run and one clock run at typical
+   * - sdm2 model2
+     - 43.9
+     - 553 transistor cycles at typical (16.4 min), 169 at the other four
+       corners (about 5.4 min each), and the blocks
+   * - sdm2 steps2, loops2, clock_gen
+     - 7.3
+     - both temperature ends at five corners, the clock at five corners
+   * - sdm2 fault
+     - 0.4
+     - one step run at typical
+   * - ota, both checks
+     - 0.6
+     -
+
+The clock fault and the sampling fault of sdm were moved to rows at typical
+(note 7.9), which took sdm's faults from 8.6 to 0.6 CPU-minutes, but the
+benches themselves ran about 12% longer than in run M on the same circuits.
+A cycle of sdm2 costs 1.8 s against sdm's 0.95 s, so its five transistor
+records alone take 39 CPU-minutes against the plan's 30 for the whole of
+sdm2. The model bench of each configuration repeats at every corner the
+transistor record of the modulator bench, because a bench shares no
+results, and that is 42 CPU-minutes of sdm. A step ceiling of 400 ps in
+place of 200 ps away from the strobe saved 9.5% of a 129-cycle modulator
+run at tt, 1.20 V, 27 C and moved its equivalent input by 3 uV. It was not
+taken, because it would change every locked transistor figure and was
+tried at one corner only, and it would bring the whole to about 178
+CPU-minutes, still at the limit. The total stands in signoff/pending.
+
+Signoff runs the configurations one after the other. On two workers the
+runs of run O pack as below, longest first, which gives 71.5 minutes for
+sdm, 25.8 for sdm2 and 0.3 for ota, 97.6 minutes of analysis in all, with
+netlist loading, the layout, the extraction and pytest on top. signoff
+starts the runs in the order of the rows, not longest first, so the real
+figure will be longer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Config
+     - Worker
+     - Runs
+   * - sdm
+     - 1
+     - spectrum, the model bench at two corners, the modulator at two
+       corners, 27 offset runs, half the short benches, both faults
+   * - sdm
+     - 2
+     - the model bench at three corners, the modulator at three corners,
+       26 offset runs, the other short benches
+   * - sdm2
+     - 1
+     - model2 at typical and one other corner, two step runs, the short
+       clock and loop runs
+   * - sdm2
+     - 2
+     - model2 at three corners, eight step runs, the fault
+
+7.9 Faults
+----------
+
+The fault of the second branch puts C3 on swapped phases: its left plate
+takes the DAC level in phase 1 and vcm in phase 2, so the DAC's charge
+enters the second integrator with the wrong sign. Its step at typical then
+reads -4.7 mV against -180 to -220 mV (a `signoff sim` of the patched copy,
+and run O). The held steps print their sizes before the settling time, so
+a step that never settles still gives its size to the row.
+
+The sampling fault of sdm (S1 and S3 on swapped phases) moves the nominal
+offset at tt, 1.20 V, 27 C to -27.9 mV, outside the +-15 mV window, and is
+now held to offset_nominal_typical, one 25-cycle run, in place of the model
+agreement at typical, which reran the model bench's 529-cycle record. The
+clock fault is held to nonoverlap_21_typical in the same way.

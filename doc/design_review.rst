@@ -487,7 +487,7 @@ reviewed against the specification before the loop was built. The reviewer
 worked cases with ideal and leaky loops in Python and ran no circuit. The
 table gives its findings, S1 to S5, and the fault of the model bench's noise
 estimate found while the plan was written, N1, each with the fix that was
-built and the run or test that covers it. Run N is the whole run of `.ci/run`
+built and the run or test that covers it. Run O is the whole run of `.ci/run`
 that the README cites.
 
 .. list-table::
@@ -505,10 +505,12 @@ that the README cites.
        in 120 minutes.
      - blocks landing
      - sdm came to 140 CPU-minutes in the redesign (shorter offset records,
-       a step ceiling of 200 ps away from the strobe), and its clock fault
-       now reruns one run in place of fifteen. sdm2 adds its own benches
-       (design notes 7.7, with the two-worker schedule).
-     - CPU total printed by .ci/run (run N: RUN_N_CPU)
+       a step ceiling of 200 ps away from the strobe), and both of its
+       faults now rerun one short run. sdm2 adds its own benches (design
+       notes 7.8, with the two-worker schedule). Not met: run O printed
+       195.2 CPU-minutes, 142.9 of them for sdm and 51.7 for sdm2, and the
+       total stands in signoff/pending.
+     - CPU total printed by .ci/run (run O)
    * - S2
      - sdm2 ran on transistors at typical alone.
      - blocks rows
@@ -554,4 +556,4 @@ that the README cites.
        take it.
      - tests/test_noise.py (kT/C of an RC network within 2%, a pole on a
        leaky integrator, a flicker band), tests/test_model_bench.py, and
-       the model rows of both configurations in run N
+       the model rows of both configurations in run O

@@ -128,8 +128,7 @@ def sndr_level2(sweeps, sweeps2, doc):
     axis.set_title("Model SNDR against input level, typical corner")
     axis.legend(fontsize=7)
     save(figure, doc / "sndr_level2.png",
-         f"model, make model-sweeps and make model2-sweeps at {TYPICAL}, sources in "
-         f"doc/model_sweeps_{TYPICAL}.md and doc/model2_sweeps_{TYPICAL}.md")
+         f"model, level sweeps of both loops at {TYPICAL}, sources in doc/model*_sweeps_*.md")
 
 
 def integrator_step(spec, doc, run):

@@ -57,11 +57,13 @@ levels `integrator1` and `integrator2`, and its top cell.
 ## Results
 
 The table gives the worst figure of each row of the specification over the
-corners that the row names, from run L, one whole run of `.ci/run` (`make
-test`) on a clean clone of commit b8234f9 with an empty HOME, which took 31
-minutes on 8 cores and 144.6 CPU-minutes of analysis time. Every bench
-simulates the drawn OTA core from its extraction, with the parallel fingers
-of each device merged, and the other blocks from their schematics.
+corners that the row names, from run O, one whole run of `.ci/run` (`make
+test`) on a clean clone of commit 0b3661b with an empty HOME, which took
+43 minutes on 8 cores and 195.2 CPU-minutes of analysis time (sdm 142.9,
+sdm2 51.7), over the 180 that the CI budget allows with sdm2 (listed in
+`signoff/pending`, design notes 7.8). Every
+bench simulates the drawn OTA core from its extraction, with the parallel
+fingers of each device merged, and the other blocks from their schematics.
 "Extracted" marks a transistor figure with the drawn core, "model" a figure
 of the behavioural model with the parameters that the model bench made at
 that corner in the same run.
@@ -72,38 +74,60 @@ that corner in the same run.
 | OTA unity-gain bandwidth into 0.4 pF | 200 MHz min | 341 MHz | ss, 1.08 V, 105 C, poly bcs | extracted, ota_ac |
 | OTA phase margin into 0.4 pF | 60 deg min | 61.3 deg | sf, 1.08 V, -40 C, bcs | extracted, ota_ac |
 | Integrator settling to 1% | 7 ns max | 6.85 ns | ss, 1.08 V, 105 C, poly bcs | extracted OTA, integrator_step |
-| Input offset sigma, 16 samples | 5 mV max | 1.89 mV | ff, 1.32 V, 105 C | extracted OTA, offset, 48 samples at three corners |
+| Input offset sigma, 16 samples | 5 mV max | 1.91 mV | ff, 1.32 V, 105 C | extracted OTA, offset, 48 samples at three corners |
 | Power at typical | 1.5 mW max | 1.23 mW | tt, 1.20 V, 27 C | extracted OTA, spectrum |
 | SNDR, -6 dBFS, 500 kHz band, transistors | 42 dB min | 49.3 dB (raw in-band bins 44.0 dB) | tt, 1.20 V, 27 C | extracted OTA, spectrum, 1024 counted cycles, fitted noise shape |
 | Ones density at +FS/4, 512 cycles | 0.600 to 0.650 | 0.621 to 0.623 | tt, 1.20 V, 27 C and ss, 1.08 V, -40 C (0.621) | extracted OTA, modulator, all five corners |
-| SNDR, -6 dBFS, from the model | 42 dB min | 45.8 dB, 45.8 to 47.9 over the corners | sf, 1.08 V, -40 C, bcs | model |
-| SNR, -3 dBFS, from the model (stretch) | 50 dB min | 50.3 dB | ff, 1.32 V, 105 C | model |
+| SNDR, -6 dBFS, from the model | 42 dB min | 46.9 dB, 46.9 to 48.9 over the corners | ss, 1.08 V, 105 C, poly bcs | model |
+| SNR, -3 dBFS, from the model (stretch) | 50 dB min | 51.2 dB | sf, 1.08 V, -40 C, bcs | model |
 | Model against transistors, +FS/4, 512 cycles | 1% FS max | 0.19% FS | ff, 1.32 V, 105 C | model and extracted OTA, model bench |
+
+The model figures moved against run L (the run before the second-order
+loop), because the model's noise is now a sampled-noise estimate (datasheet
+section 9). The transistor figures are those of run L, as the first-order
+circuit did not change.
+
+The second-order loop sdm2 has rows of the design's own in
+`signoff/sdm2.toml`, at the same five corners, from the same run.
+
+| Row | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| Phase margin of each OTA in its own loop, both phases | 60 deg min | 77.4 deg (first), 80.6 deg (second) | ff, 1.32 V at -40 C | extracted, loops2 |
+| Step of each integrator to 1% | 7 ns max | 4.84 ns (first), 6.66 ns (second) | ss, 1.08 V, 105 C, poly bcs | extracted, steps2 |
+| Ones density at +FS/4, 128 counted cycles (512 at typical) | 0.600 to 0.650 | 0.617 to 0.625 | ss, 1.08 V, -40 C (0.617) | extracted, model bench |
+| Model against transistors, +FS/4, 512 cycles | 1% FS max | 0.057% FS | tt, 1.20 V, 27 C | model and extracted, model bench |
+| SNDR, -6 dBFS, from the model | 60 dB min | 59.7 dB, missed; 59.7 to 68.3 over the corners, one seed each (median 59.5 dB over 35 seeds and starts at tt) | ff, 1.32 V, 105 C | model |
+| Return after 64 cycles of overload | 64 cycles max | 12 cycles | sf, 1.08 V, -40 C, bcs | model |
+| Power at +FS/4 | 3.0 mW max | 2.64 mW | tt, 1.20 V, 27 C | extracted, model bench |
+| SNDR, -6 dBFS, transistors, 1024 cycles (`make sdm2-long`) | 60 dB min | 67.5 dB (raw in-band bins 67.0 dB) | tt, 1.20 V, 27 C | extracted, commit 093386d |
 
 The drawn core passes DRC and LVS, and the project's own check of LU.b and
 the wide-metal spacing finds no violation; `signoff run signoff/ota.toml`
-ends SIGNOFF PASS. Four planted faults, each a patch in `tests/faults/`
-that signoff applies to a copy, are caught in run L: a Via1 left out of the
+ends SIGNOFF PASS. Five planted faults, each a patch in `tests/faults/`
+that signoff applies to a copy, are caught in run O: a Via1 left out of the
 layout (LVS of `signoff/ota.toml`), M8's gate on vdd in place of the
 replica node (phase margin of the extracted core, 49.1 deg at ff, 1.32 V,
--40 C), the clock NOR held off by p2 in place of p2d (nonoverlap_21 of
-`signoff/sdm.toml`, 50.8 ps), and the input switch S1 and the gate boost of
-the right-plate switch S3 on swapped phases (the model against the
-transistors, 2.35% FS, judged on the row model_agreement_typical of
-`signoff/sdm.toml`, so that the fault reruns the model bench at the typical
-corner alone). The datasheet (doc/datasheet.rst) has the other figures.
+-40 C), the clock NOR held off by p2 in place of p2d (the non-overlap at
+typical in `signoff/sdm.toml`, 77.7 ps), the input switch S1 and the gate boost of
+the right-plate switch S3 on swapped phases (the nominal offset at typical,
+-27.9 mV), and C3 of sdm2's second integrator on swapped phases
+(its step at typical, -4.7 mV against -180 to -220 mV). The datasheet (doc/datasheet.rst) has
+the other figures.
 
 Every row of the specification is met on the extracted core at every locked
 corner and temperature. `signoff run signoff/sdm.toml` ends SIGNOFF OPEN,
 because two rows of the project's own miss and stand in `signoff/pending`
 with their figures: the compensation zero over the output pole (0.73 to
 1.69 against 0.7 to 1.43) and the integrator step with the bench current
-10% low (7.05 ns at ss, 1.08 V, 105 C, poly bcs). The crossings of every
-process corner, both supply ends, both temperature ends and both passive
-corners are tabled in `doc/crossings_before.md` (first cut, schematic) and
-`doc/crossings_after.md` (redesigned circuit, extracted core), where the DC
-gain misses at fs, 1.08 V, 105 C, wcs (54.7 dB, listed). The design notes
-and the review record keep what was tried.
+10% low (7.05 ns at ss, 1.08 V, 105 C, poly bcs). `signoff run
+signoff/sdm2.toml` ends SIGNOFF OPEN on the model's SNDR at ff, 1.32 V,
+105 C, where the bias noise of the first OTA's vcmi sets the noise of a
+sample (design notes 7.7). The crossings of every process corner, both
+supply ends, both temperature ends and both passive corners are tabled in
+`doc/crossings_before.md` (first cut, schematic) and `doc/crossings_after.md`
+(redesigned circuit, extracted core), where the DC gain misses at fs,
+1.08 V, 105 C, wcs (54.7 dB, listed). The design notes and the review record
+keep what was tried.
 
 ## Tools
 
@@ -143,23 +167,23 @@ make plots SPEC=build/signoff/sdm/spec RUN="name of the run"  # datasheet plots 
 test` is the command that continuous integration runs, and it ends with the
 CPU time of every ngspice run and their total.
 
-The table gives the CPU time of each target with the layout already drawn,
-measured on the sources of commit ad014ac (before the redesign of the
-amplifier and the right-plate switches) except `make test`, which comes
-from run L. The figures of
-`make`, `make spectrum` and `make low-input` are the user and system time
-of the whole target, and that of `make test` is the analysis time of its
-ngspice runs as CI prints it. Targets marked "not measured" have not been
-run since the step limit at the strobe came in.
+The table gives the CPU time of each target with the layout already drawn.
+The figures of `make`, `make spectrum` and `make low-input` are the user and
+system time of the whole target, measured on the sources of commit ad014ac
+(before the redesign of the amplifier and the right-plate switches), and
+the others are the analysis time of their ngspice runs. Targets marked "not
+measured" have not been run since the step limit at the strobe came in.
 
 | Target | CPU time |
 |---|---|
 | `make` | 5.7 min, one modulator run |
+| `make sdm2` | 17.5 min, the model bench of sdm2 at typical (run O's run of it) |
 | `make spectrum` | 11.1 min, one spectrum run |
-| `make test` | 144.6 min of analysis time in 221 ngspice runs (run L), and about 1 min of pytest |
+| `make test` | 195.2 min of analysis time in 264 ngspice runs (run O), and about 2 min of pytest |
+| `make sdm2-long` | 127 min of analysis time in five runs (commit 093386d, five runs at once) |
 | `make low-input` | 5.6 min, one modulator run |
 | `make layout`, `make pex`, `make picture` | under 0.1 min each |
-| `make crossings`, `make model-sweeps`, `make model-hot`, `make long-spectrum`, `make plots` | not measured |
+| `make crossings`, `make model-sweeps`, `make model2-sweeps`, `make model-hot`, `make long-spectrum`, `make plots` | not measured |
 
 ## Layout of the repository
 
