@@ -124,9 +124,12 @@ The table gives the worst figure of each row over the corners and
 temperatures that the row names. Every figure comes from run O, one whole
 run of `.ci/run` on a clean clone of commit 0b3661b, and says whether it is
 a transistor figure with the extracted OTA core or a model figure with the
-parameters that the model bench made at the same corner in that run. The
-transistor figures equal those of run L, the run before the second-order
-loop, because the first-order circuit did not change. The model figures
+parameters that the model bench made at the same corner in that run.
+Against run M, the last run before the second-order loop, the first-order
+circuit is the same, but its boosted switch and DAC switches became cells
+of their own, which reorders the devices and so the mismatch draws: the
+offset sigma moved from 1.89 to 1.91 mV and the transistor SNDR from 49.32
+to 49.35 dB, and every other transistor figure is equal. The model figures
 moved with the sampled-noise estimate of section 9.
 
 .. list-table::

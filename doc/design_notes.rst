@@ -1427,7 +1427,9 @@ DAC switch pair with its gate logic became cells of their own
 (boost_switch, dac_switch), so that both branches use them. sc_branch is
 the same circuit as before, and the integrator step of sdm at ss, 1.08 V,
 105 C, poly bcs read 6.85 ns at 10 uA and 7.05 ns at 9 uA before and after
-the change. The first branch, sc_branch1, is sc_branch with four more units
+the change. The new order of the devices gives the mismatch runs other
+draws, and the offset sigma of run O is 1.91 mV against 1.89 mV in run M.
+The first branch, sc_branch1, is sc_branch with four more units
 of Cf (Cf1 = 400 fF). The second branch, sc_branch2, holds C2 = 200 fF and
 C3 = 100 fF on one right plate with one S3/S4 pair and Cf2 = 400 fF. C2's
 input and vcm switches are S1's pair doubled, and C3's vcm switch is S1's

@@ -82,10 +82,12 @@ that corner in the same run.
 | SNR, -3 dBFS, from the model (stretch) | 50 dB min | 51.2 dB | sf, 1.08 V, -40 C, bcs | model |
 | Model against transistors, +FS/4, 512 cycles | 1% FS max | 0.19% FS | ff, 1.32 V, 105 C | model and extracted OTA, model bench |
 
-The model figures moved against run L (the run before the second-order
+The model figures moved against run M (the run before the second-order
 loop), because the model's noise is now a sampled-noise estimate (datasheet
-section 9). The transistor figures are those of run L, as the first-order
-circuit did not change.
+section 9). The first-order circuit did not change, but its boosted switch
+and DAC switches became cells of their own, which reorders the mismatch
+draws: the offset sigma moved from 1.89 to 1.91 mV and the transistor SNDR
+from 49.32 to 49.35 dB, and the other transistor figures are equal.
 
 The second-order loop sdm2 has rows of the design's own in
 `signoff/sdm2.toml`, at the same five corners, from the same run.
