@@ -1571,8 +1571,10 @@ in signoff/pending with its figure.
 Run O (`.ci/run` on a clean clone of commit 0b3661b with an empty HOME,
 nothing else on the machine) took 2574 s, 43 minutes, on 8 cores, and
 195.2 CPU-minutes of analysis time in 264 ngspice runs: 0.6 for ota, 142.9
-for sdm and 51.7 for sdm2. sdm stays within its 150, but the whole misses
-the 180 that a 2-core machine allows. The table gives each bench's share.
+for sdm and 51.7 for sdm2. Run P, the same on commit bbac7be (documents
+changed against run O), took 2577 s and 194.4 CPU-minutes, with spec tables
+equal to run O's. sdm stays within its 150, but the whole misses the 180
+that a 2-core machine allows. The table gives each bench's share in run O.
 
 .. list-table::
    :header-rows: 1
