@@ -6,7 +6,7 @@
 
 * Each integrator has a clock generator of its own, so that each sees the
 * load of sdm's. One generator for both put about twice that load on every
-* phase line, and the non-overlap grew to 420 ps at ss, 1.08 V, -40 C.
+* phase line, and the non-overlap grew to 424 ps at ss, 1.08 V, -40 C.
 XCLK1 vdd vss clk p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n clock_gen
 XCLK2 vdd vss clk r1 r1_n r1d r1d_n r2 r2_n r2d r2d_n clock_gen
 XINT1 vdd vss ibias1 vin vrefp vrefn dout p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n

@@ -740,7 +740,7 @@ from the extracted core and the other blocks from their schematics.
      - 150 to 400 ps
      - 164 to 375 ps
      - ff, 1.32 V, 105 C and ss, 1.08 V, -40 C
-     - clock_gen bench with the second branch's loads
+     - schematic clock_gen bench with the second branch's loads
    * - Ones density at +FS/4, 128 counted cycles (512 at typical)
      - 0.600 to 0.650
      - 0.617 to 0.625

@@ -1481,7 +1481,13 @@ servo with a bare 1 nH inductor, as the noise deck does. At ff, 1.32 V,
 -40 C the servo rang with the summing node all through the supply ramp,
 and vint1 ended 218 mV away from the operating point. A 1 kohm resistor
 in series damps it, and the startup row now holds the ramped state to the
-operating point within 10 mV.
+operating point within 10 mV. The noise deck's servo had the same fault: with
+sdm2's Cf1 of 400 fF it rang through the ramp at ss, 1.08 V, -40 C, the
+model bench stopped on a phase-1 operating point 70 mV from the ramped
+state, and the same 1 kohm mended it (noise figures at tt moved by under
+0.01%). Only the phase-2 operating point of loops2 is held to the ramped
+state; the phase-1 point is taken from an operating point after the
+switch levels change, as in the noise deck.
 
 7.4 Step bench
 --------------
