@@ -29,7 +29,7 @@ XR9B  g9m   g9    vss rppd w=0.5u l=43u b=0
 * M7 therefore has a diode of its own, fed from the replica M11, so that
 * charge stays off the ibias line, which also sets vcmi. On the shared line
 * vcmi drifted by millivolts for tens of nanoseconds after each step.
-XMP7  g7    a     vdd  vdd sg13_lv_pmos w=6.9u  l=0.17u ng=1   $ one M11 finger, about 30 uA
+XMP7  g7    a     vdd  vdd sg13_lv_pmos w=10.35u l=0.17u ng=1  $ one M11 finger, about 30 uA
 XMB7  g7    g7    vss  vss sg13_lv_nmos w=12u   l=1.8u  ng=3   $ three unit fingers, 1/12 of M7
 
 * ----------------------------------------------------------------------------
@@ -37,27 +37,27 @@ XMB7  g7    g7    vss  vss sg13_lv_nmos w=12u   l=1.8u  ng=3   $ three unit fing
 * ----------------------------------------------------------------------------
 * The cascodes M1C and M2C lift the first-stage gain. The NMOS output
 * resistance of this kit (VA about 1 to 2.5 V) held a plain pair to 52 dB.
-XM1   d1    inp   tail vss sg13_lv_nmos w=44u   l=0.5u  ng=8   $ 22 um2, Vt sigma about 0.8 mV a device
-XM2   d2    inn   tail vss sg13_lv_nmos w=44u   l=0.5u  ng=8   $ matched to M1; gm/Id about 20, moderate inversion
+XM1   d1    inp   tail vss sg13_lv_nmos w=26.4u l=0.3u  ng=8   $ 7.9 um2, small gate for the feedback factor, Vt sigma about 1.4 mV
+XM2   d2    inn   tail vss sg13_lv_nmos w=26.4u l=0.3u  ng=8   $ matched to M1; gm/Id about 15, moderate inversion
 XM1C  x     vcas  d1   vss sg13_lv_nmos w=16u   l=0.3u  ng=4   $ short, so its source pole stays well above the UGB
 XM2C  y     vcas  d2   vss sg13_lv_nmos w=16u   l=0.3u  ng=4   $ matched to M1C
-XM3   y     y     vdd  vdd sg13_lv_pmos w=8.8u  l=0.22u ng=4   $ mirror pole above 2 GHz, Vsg sets X near 0.47 V at ss -40 C
-XM4   x     y     vdd  vdd sg13_lv_pmos w=8.8u  l=0.22u ng=4   $ matched to M3
+XM3   y     y     vdd  vdd sg13_lv_pmos w=15.6u l=0.26u ng=4   $ at M6's Vsg, long for first-stage gain, mirror pole near 1.3 GHz
+XM4   x     y     vdd  vdd sg13_lv_pmos w=15.6u l=0.26u ng=4   $ matched to M3
 
 * ----------------------------------------------------------------------------
 * Second stage and compensation
 * ----------------------------------------------------------------------------
-XM6   out   x     vdd  vdd sg13_lv_pmos w=86.4u l=0.17u ng=16  $ gm6 about 5 mS, short for a low C_X
+XM6   out   x     vdd  vdd sg13_lv_pmos w=129.6u l=0.17u ng=24 $ gm6 about 6 mS, wide for a low Vsg, so X leaves room for the stack
 XM8   z     b     x    vss sg13_lv_nmos w=28u   l=0.5u  ng=8   $ triode Rz, eight fingers of the M10 unit
-XCc   z     out   cap_cmim w=16u l=16u                         $ Cc = 0.39 pF for 60 deg at sf -40 C bcs, bottom plate on out
+XCc   z     out   cap_cmim w=15.5u l=15.5u                     $ Cc = 0.36 pF, phase margin at sf -40 C bcs with 11 uA, bottom plate on out
 
 * ----------------------------------------------------------------------------
 * Zero-tracking chain
 * ----------------------------------------------------------------------------
 * M11 copies M6 at its current density, so A sits at the level of X. M10
 * stands on A with M8's length and finger, so Vgs8 equals Vgs10.
-XM11  a     a     vdd  vdd sg13_lv_pmos w=6.9u  l=0.17u ng=1   $ 1/12.5 of M6, about 30 uA
-XM12  b     a     vdd  vdd sg13_lv_pmos w=2.66u l=0.17u ng=1   $ about 9 uA into M10
+XM11  a     a     vdd  vdd sg13_lv_pmos w=10.35u l=0.17u ng=1  $ 1/12.5 of M6, about 30 uA
+XM12  b     a     vdd  vdd sg13_lv_pmos w=3.99u l=0.17u ng=1   $ about 9 uA into M10
 XM10  b     b     a    vss sg13_lv_nmos w=3.5u  l=0.5u  ng=1   $ Vgs10 - Vtn about 0.06 V at ss -40 C
 
 * ----------------------------------------------------------------------------
@@ -68,9 +68,9 @@ XM10  b     b     a    vss sg13_lv_nmos w=3.5u  l=0.5u  ng=1   $ Vgs10 - Vtn abo
 * process and temperature. S3 draws C1 (vin - vdac), up to 60 fC, from vcmi
 * at every phase 1, and vcmi must be back within a millivolt before phase 2
 * ends, so the branch runs at about 250 uA.
-XM13  vcas  a     vdd  vdd sg13_lv_pmos w=55.2u l=0.17u ng=8   $ eight M11 fingers, about 250 uA at tt
-XR2   vcas  vcmi  vss rppd w=7.38u l=36u b=0                   $ about 1.4 kohm, 0.33 V, pair and cascode at ss 105 C
-XMC   vcmi  vcmi  vs   vss sg13_lv_nmos w=198u  l=0.5u  ng=36  $ M1 finger at its current density
+XM13  vcas  a     vdd  vdd sg13_lv_pmos w=82.8u l=0.17u ng=8   $ eight M11 fingers, about 250 uA at tt
+XR2   vcas  vcmi  vss rppd w=7.38u l=28u b=0                   $ about 1.1 kohm, 0.26 V, cascode out of triode at ss 105 C poly wcs
+XMC   vcmi  vcmi  vs   vss sg13_lv_nmos w=118.8u l=0.3u ng=36  $ M1's finger, 36 of them
 XR1   vs    vss   vss rppd w=6.9u l=25u b=0                    $ about 1.05 kohm, 0.23 V, Vds5 just above Vdsat5 at ss 105 C
 XCD1  vcmi  vss   cap_cmim w=18u l=18u                         $ 0.49 pF decoupling for the S3 charge
 XCD2  vcas  vss   cap_cmim w=8u l=8u                           $ 0.1 pF decoupling

@@ -1680,3 +1680,161 @@ offset at tt, 1.20 V, 27 C to -27.9 mV, outside the +-15 mV window, and is
 now held to offset_nominal_typical, one 25-cycle run, in place of the model
 agreement at typical, which reran the model bench's 529-cycle record. The
 clock fault is held to nonoverlap_21_typical in the same way.
+
+8. Settling margin
+==================
+
+Figures in this section come from `signoff sim` of single benches at ss,
+1.08 V, 105 C, poly bcs (the corner of the slowest step) and at the other
+corners that bound a row, on the sources of commit 4a0e607 unless they
+name another circuit. "Extracted" marks the drawn core from its merged
+extraction and "schematic" the netlist of cells/ota.spice. Scratch copies
+of the run folders with one part changed are not kept.
+
+8.1 Step budget
+---------------
+
+The table splits the falling step of integrator_step, the slower of the
+two, at 10 uA. The error is vint less its final value, over the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Part
+     - Extracted
+     - Schematic
+   * - Step to 1%
+     - 6.85 ns
+     - 6.21 ns
+   * - Error at vint 1 ns after phase 2 rises
+     - about 85%
+     - 83%
+   * - Error at inn over error at vint, 2 to 6 ns
+     - 0.427
+     - 0.450
+   * - Time constant of the error, 2 to 6 ns
+     - 1.36 ns
+     - 1.16 ns
+   * - 4.6 time constants from 1 ns
+     - 6.3 ns
+     - 5.3 ns
+
+The first nanosecond holds the boost of S4's gate (0.3 to 0.4 ns after
+phase 2), the DAC switch on p2d, and C1's left plate reaching the
+reference about 0.75 ns after phase 2 rises. The summing node is then
+about 110 mV from vcmi and the pair is switched. Drivers three times as
+wide in dac_switch took 0.04 ns off the step and were not kept. From 2 ns
+on the error falls with one time constant, and vcmi stays within 2 mV of
+its final value, so the linear loop sets the row.
+
+With the MIM at wcs (C1 = 110 fF, Cf = 220 fF) a feedback factor of 0.450
+puts 159 fF on the summing node beyond C1 and Cf on the schematic, and
+0.427 puts 185 fF there extracted. The schematic's part is mostly the
+input pair: with the pair at 26.4/0.3 um in place of 44/0.5 um (the same
+W/L, 36% of the area) the factor rose to 0.524, so the pair's gate carries
+about 100 fF. CWI and CWR add 10 fF, and the two boosted switches the rest.
+The extracted part is the wiring of inn in the core, 28.0 fF (14.6 fF to
+vss, 10.9 fF to inp, which runs beside it in the pair's gate tracks).
+Deleting those 28 fF from a copy of the extraction gave 6.24 ns, the
+schematic's figure, so the whole extracted excess of the step is inn.
+
+8.2 Loop bandwidth against ota_ac
+---------------------------------
+
+ota_ac reads 341 MHz of unity-gain frequency at this corner, and 0.427 of
+it would give a time constant of 1.09 ns. The loop is slower because the
+open-loop gain does not fall as 1/f up to that frequency. Gain times
+frequency is 276 to 289 MHz from 10 to 150 MHz and rises to 343 MHz at the
+crossing, where the zero, 0.73 of the output pole at this corner, lifts
+the magnitude. The loop crosses near 120 MHz, where gm1/(2 pi Cc) is
+about 285 MHz, and 1/(2 pi 0.427 x 283 MHz) is 1.32 ns against 1.36 ns
+measured. The unity-gain row overstates the integrator's bandwidth by
+about 20% at this corner.
+
+8.3 Change
+----------
+
+The step needs a larger feedback factor or a larger gm1/Cc, and the phase
+margin at sf, 1.08 V, -40 C, bcs with 11 uA (62.1 deg on the schematic,
+60.2 deg extracted) leaves no room for gm1/Cc as the amplifier stands. The
+change takes the room from the pair itself.
+
+- Input pair M1 and M2 at 26.4/0.3 um on eight fingers (3.3 um) in place
+  of 44/0.5 um, the same W/L in 36% of the area. The feedback factor rises
+  from 0.450 to 0.524 on the schematic. The phase margin at sf, -40 C rose
+  by 10 deg with it, because the smaller pair unloads the cascode sources
+  and the tail. MC follows the pair's finger (36 fingers of 3.3/0.3 um).
+  The pair's threshold sigma rises by 1.67 times, to about 2 mV for the
+  pair, against 5 mV of offset sigma.
+- Cc at 15.25 um square (0.35 pF) in place of 16 um, gm1/Cc up by 10%.
+- M6, M3, M4 and every PMOS biased from node A (M11, MP7, M12, M13) 1.5
+  times as wide (M6 on 24 fingers), so every current stays and X rises by
+  about 25 mV at ss, 1.08 V, 105 C. The stack below X gains that room,
+  Vdsat6 falls by 12 mV, and the output pole rises with gm6.
+- R2 at 28 um in place of 36 um, which moves about 25 mV from the pair to
+  the cascode at the hot corners with the poly at wcs, where the cascode
+  was in triode.
+- The inn wiring of the drawn core shortened, with inn's gate track no
+  longer beside inp's.
+
+The table compares the schematic before and after the change at the points
+that bound the rows (scratch runs of ota_ac and integrator_step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18
+
+   * - Figure and point
+     - Before
+     - After
+   * - Step at 9 and 10 uA, ss, 1.08 V, 105 C, poly bcs
+     - 6.87, 6.24 ns
+     - 6.10, 5.60 ns
+   * - Phase margin at 9, 10, 11 uA, sf, 1.08 V, -40 C, bcs
+     - 64.8, 63.4, 62.1 deg
+     - 67.1, 65.8, 64.7 deg
+   * - Phase margin at ff, 1.32 V, -40 C, bcs and fs, 1.08 V, -40 C, bcs
+     - 66.0, 63.7 deg
+     - 70.0, 67.6 deg
+   * - DC gain at ss, 1.08 V, 105 C with the poly at bcs and at wcs
+     - 56.2, 55.5 dB
+     - 56.1, 55.7 dB
+   * - DC gain at fs, 1.08 V, 105 C, wcs (a crossing)
+     - 54.7 dB
+     - 55.2 dB
+   * - Vds5 - Vdsat5 at 9, 10, 11 uA, ss, 1.08 V, 105 C, poly bcs
+     - -2.6, 5.5, 12.5 mV
+     - -0.1, 8.5, 16.1 mV
+   * - Zero over output pole, five locked corners at their temperature
+     - 0.730 to 1.589
+     - 0.736 to 1.421
+   * - Supply current of the OTA at tt, 1.20 V, 27 C
+     - 975 uA
+     - 1012 uA
+
+The extracted core adds inn's wiring to the step and about 2 deg of phase
+loss at sf, -40 C (x, the cascode sources, y and z share it). With the
+wiring of inn cut to half, the step at 9 uA should be near 6.4 ns and the
+phase margin at 11 uA near 63 deg extracted.
+
+The tail stays within 10 to 20 mV of its Vdsat at ss, 1.08 V, 105 C, poly
+bcs. The stack below X holds about 55 mV over the three devices' own
+Vdsat there, and the poly corners move R1's and R2's drops by about 30 and
+55 mV, so no split of that room gives the tail 30 mV and the cascode its
+saturation at both poly corners.
+
+8.4 Correlated noise of vcmi
+----------------------------
+
+vcmi is restored onto C1's right plate by S3 at the end of phase 1, and is
+the pair's reference half a period later at the end of phase 2, when the
+summing node follows it within the loop's bandwidth. The charge moved into
+Cf is C1 times the change of the voltage across C1 between those two
+instants, so a noise common to both instants enters as the difference of
+two samples 7.8 ns apart, and a density S(f) contributes the integral of
+4 S(f) sin^2(pi f 7.8 ns) in place of 2 S(f). Below 13 MHz, where vcmi's
+bias noise lies, that weight is under 0.4 of two independent samples. The
+estimate of the second-order loop takes that credit for the part of the
+noise across C1 that vcmi carries in both phases, and keeps the other parts
+independent.

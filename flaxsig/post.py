@@ -22,6 +22,7 @@ FS        = 1.0 / PERIOD
 BAND      = 500e3
 STROBE    = 0.5e-9
 HOLD_END  = 0.5e-9
+LARGEST_STEP = 0.2
 GAIN1     = 0.25
 
 
@@ -121,10 +122,26 @@ def held_steps(t, vint, p2, vdd, prefix="", strict=True):
         show(f"{prefix}settle_ns", 1e9 * max(times))
 
 
-def integrator_step(folder, vdd):
-    """Settling of the two held phase-2 steps and the worse of them."""
+def integrator_step(folder, vdd, least=LARGEST_STEP):
+    """Settling of the two held phase-2 steps and the worse of them.
+
+    The held steps must be one rise and one fall of least volts or more. A
+    loop that reached them with the wrong decision holds a step of a few
+    millivolts, whose settling says nothing of the row.
+    """
     record = read_wrdata(folder / "integrator_step.txt")
-    held_steps(record.time, record.values[:, 0], record.values[:, 1], vdd)
+    t, vint, p2 = record.time, record.values[:, 0], record.values[:, 1]
+    starts = crossings(t, p2, vdd / 2, rising=True)[-2:]
+    ends = crossings(t, p2, vdd / 2, rising=False)
+    steps = []
+    for start in starts:
+        later = ends[ends > start]
+        stop = (later[0] if later.size else t[-1]) - HOLD_END
+        steps.append((sample(t, vint, [stop]) - sample(t, vint, [start]))[0])
+    if len(steps) == 2 and (min(steps) > -least or max(steps) < least):
+        raise ValueError(f"held steps of {1e3 * steps[0]:.1f} and {1e3 * steps[1]:.1f} mV, "
+                         f"not one rise and one fall of {1e3 * least:.0f} mV or more")
+    held_steps(t, vint, p2, vdd)
 
 
 def steps2(folder, vdd):

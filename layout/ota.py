@@ -15,9 +15,9 @@ import klayout.db as db
 # in um, drain, gate, source. Even diffusion columns are sources. Segments
 # of one schematic device share the name before the dot, and LVS merges them.
 
-PAIR = (11.0, 0.5, 2)        # a quarter of M1 or M2
+PAIR = (6.6, 0.3, 2)         # a quarter of M1 or M2
 CASC = (8.0, 0.3, 2)         # half of M1C or M2C
-PMIR = (4.4, 0.22, 2)        # half of M3 or M4
+PMIR = (7.8, 0.26, 2)        # half of M3 or M4
 
 DEVICES = [
     # NMOS mirror, 4u/0.9u fingers in the lowest row and 4u/1.8u fingers in
@@ -53,7 +53,7 @@ DEVICES = [
     # zero-tracking pair beside the common-mode replica
     ("M10",   "nmos",    3.5, 0.5,    1, "zero",     0.0,  "b",     "b",     "a"),
     ("M8",    "nmos",   28.0, 0.5,    8, "zero",     0.82, "z",     "b",     "x"),
-    ("MC",    "nmos",  198.0, 0.5,   36, "zero",     2.54, "vcmi",  "vcmi",  "vs"),
+    ("MC",    "nmos",  118.8, 0.3,   36, "zero",     2.54, "vcmi",  "vcmi",  "vs"),
 
     # PMOS mirror, ABBA
     ("M3.1",  "pmos", *PMIR, "pmirror",  0.0,  "y",     "y",     "vdd"),
@@ -62,13 +62,13 @@ DEVICES = [
     ("M3.2",  "pmos", *PMIR, "pmirror",  0.6,  "y",     "y",     "vdd"),
 
     # second stage with its replica
-    ("M11",   "pmos",    6.9, 0.17,   1, "second",   0.0,  "a",     "a",     "vdd"),
-    ("M6",    "pmos",   86.4, 0.17,  16, "second",   1.15, "out",   "x",     "vdd"),
+    ("M11",   "pmos",  10.35, 0.17,   1, "second",   0.0,  "a",     "a",     "vdd"),
+    ("M6",    "pmos",  129.6, 0.17,  24, "second",   1.15, "out",   "x",     "vdd"),
 
     # PMOS bias
-    ("M12",   "pmos",   2.66, 0.17,   1, "pbias",    0.0,  "b",     "a",     "vdd"),
-    ("MP7",   "pmos",    6.9, 0.17,   1, "pbias",    1.15, "g7",    "a",     "vdd"),
-    ("M13",   "pmos",   55.2, 0.17,   8, "pbias",    1.15, "vcas",  "a",     "vdd"),
+    ("M12",   "pmos",   3.99, 0.17,   1, "pbias",    0.0,  "b",     "a",     "vdd"),
+    ("MP7",   "pmos",  10.35, 0.17,   1, "pbias",    1.15, "g7",    "a",     "vdd"),
+    ("M13",   "pmos",   82.8, 0.17,   8, "pbias",    1.15, "vcas",  "a",     "vdd"),
 ]
 
 # ----------------------------------------------------------------------------
@@ -83,10 +83,9 @@ DEVICES = [
 ROWS = [
     ("mirror_a", "n", True,  17.9,  ["a", None, "tail", None, "ibias"],             ["ibias", None, "g9"]),
     ("mirror_b", "n", True,   0.0,  ["g7", None, "out"],                            ["g7"]),
-    ("pair",     "n", True,   0.0,  ["d1", None, None, "tail", None, None, "d2"],   ["inp", "inn", "vss"]),
+    ("pair",     "n", True,   0.0,  ["d1", None, "tail", None, "d2"],               ["inn", "vss", "inp"]),
     ("cascode",  "n", False,  0.0,  ["d1", None, "d2", None, "y", None, "x"],       ["vcas", "vss"]),
-    ("zero",     "n", True,  13.3,  ["x", None, "z", None, "a", "b", None, "vs", None, "vcmi"],
-                                    ["b", "vcmi"]),
+    ("zero",     "n", True,  13.3,  ["vcmi", "vs", "x", None, "z", "a", "b"],   ["b", "vcmi"]),
     ("pmirror",  "p", True,   0.0,  ["y", None, None, "x"],                         ["y"]),
     ("second",   "p", False, -0.5,  ["vdd", None, "out", None, "a"],                ["x", "a"]),
     ("pbias",    "p", False,  0.0,  ["vdd", "b", "g7", "vcas"],                     ["a"]),
@@ -116,7 +115,7 @@ TRUNKS = {
     "ibias": [("left", 2)],
     "g7":    [("left", 3)],
     "inp":   [("left", 4)],
-    "inn":   [("left", 5)],
+    "inn":   [("centre", -12.0)],
     "b":     [("centre", -16.0)],
     "a":     [("centre", -14.0)],
     "tail":  [("centre", -1.5)],
@@ -152,14 +151,14 @@ RESISTORS = [
     # name   w     l      x     y      ends
     ("R9A",  0.5,  43.0,  2.0,  8.94,  ("ibias", "g9m")),
     ("R9B",  0.5,  43.0,  4.0,  7.61,  ("g9", "g9m")),
-    ("R2",   7.38, 36.0,  6.0,  2.0,   ("vcmi", "vcas")),
+    ("R2",   7.38, 28.0,  6.0,  2.0,   ("vcmi", "vcas")),
     ("R1",   6.9,  25.0,  6.0,  40.0,  ("vss", "vs")),
 ]
 
 CAPS = [
     # name   side   x      y      top     bottom
     ("CD1",  18.0,  19.0,  0.0,   "vcmi", "vss"),
-    ("Cc",   16.0,  19.0,  22.0,  "z",    "out"),
+    ("Cc",   15.5,  19.0,  22.0,  "z",    "out"),
     ("CD2",   8.0,  19.0,  47.0,  "vcas", "vss"),
 ]
 

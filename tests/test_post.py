@@ -129,6 +129,20 @@ def test_integrator_step_reports_the_worse_step(tmp_path, capsys, tau_fall, tau_
     assert got["step_rise_mv"] == pytest.approx(300, abs=3)
 
 
+@pytest.mark.parametrize("fall, rise", [(-0.3, 0.01), (-0.01, 0.3), (-0.3, -0.3)])
+def test_integrator_step_refuses_a_step_that_is_not_the_largest(tmp_path, fall, rise):
+    t = np.arange(0.0, 120e-9, 0.02e-9)
+    p2 = np.where(((t > 10e-9) & (t < 55e-9)) | (t > 70e-9), VDD, 0.0)
+    v = np.full(t.size, 0.75)
+    first = (t > 10e-9) & (t < 70e-9)
+    v[first] = 0.75 + fall * (1 - np.exp(-(t[first] - 10e-9) / 1e-9))
+    second = t >= 70e-9
+    v[second] = 0.75 + fall + rise * (1 - np.exp(-(t[second] - 70e-9) / 1e-9))
+    write_record(tmp_path / "integrator_step.txt", t, v, p2)
+    with pytest.raises(ValueError, match="not one rise and one fall"):
+        integrator_step(tmp_path, VDD)
+
+
 def test_integrator_step_refuses_a_single_phase(tmp_path):
     t = np.arange(0.0, 60e-9, 0.02e-9)
     write_record(tmp_path / "integrator_step.txt", t, np.full(t.size, 0.6),
