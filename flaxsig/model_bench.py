@@ -11,6 +11,7 @@ parameters go to model_params.txt in the same folder.
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,9 +20,10 @@ import numpy as np
 
 from flaxsig.bitstream import FULL_SCALE, density_error_pct_fs, equivalent_density, equivalent_input
 from flaxsig.model import model_sndr, run_model, write_params
-from flaxsig.noise import closed_loop, excess, kt_over_c, per_sample, positive
+from flaxsig.noise import (band_power, closed_loop, density_at, device_densities, excess, kt_over_c,
+                           paired, per_sample, positive, split_common)
 from flaxsig.post import PERIOD, decisions, show
-from flaxsig.records import bits_from_q, crossings, read_wrdata, sample
+from flaxsig.records import bits_from_q, crossings, read_ac_wrdata, read_raw, read_wrdata, sample
 
 BAND         = 500e3
 FS           = 64e6
@@ -35,6 +37,7 @@ DC_INPUT     = FULL_SCALE / 4
 GAIN_FLOOR   = 2.0
 STARTUP_MV   = 10.0
 HOLD_END     = 0.5e-9
+COMMON       = re.compile(r"(^|\.)xota\.")
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FAILURES = ("timestep too small", "simulation(s) aborted", "singular matrix",
@@ -246,31 +249,62 @@ def step_parameters(t, vint, p2, vdd, drive=2 * FULL_SCALE):
             "error": errors[worst] / abs(steps[worst])}
 
 
-def noise_parts(output, oversampling=OVERSAMPLING):
+def noise_parts(output, folder, oversampling=OVERSAMPLING, delay=PERIOD / 2):
     """Input-referred noise of one cycle, an estimate from the noise deck.
 
     A cycle moves C1 times the change of the voltage across C1 into Cf, so
     the noise across C1 at the end of each phase refers to the input as it
-    stands. The sample part is that noise over the whole phase-1 sweep. The
-    transfer part is that noise in phase 2, with the density below the
-    deck's edge (fs/2) held at its value at the edge. The integrator
-    settles within a phase, so its closed-loop noise is white to well above
-    fs/2. What rises over that level below the edge is leakage and flicker
-    noise piling up on Cf over many cycles, which the clocked loop does not
-    see as an error of one sample. The flicker part is the OTA's
-    input-referred noise over the band less its white density at the edge,
-    which the transfer part already holds, spread over a whole sample. The
-    three add in power.
+    stands. The OTA's devices (vcmi's bias noise above all) reach C1 in
+    phase 1 through vcmi alone, and in phase 2 through vcmi and the loop,
+    so their part is common to both ends of the cycle. It is paired over
+    the delay from the end of phase 1 to the end of phase 2, with the
+    transfer from vcmi to C1 of each phase, and cancels well below 1/delay.
+    The sample part is the rest of the phase-1 noise over the whole sweep.
+    The transfer part is the rest of the phase-2 noise, with the density
+    below the deck's edge (fs/2) held at its value at the edge. The
+    integrator settles within a phase, so its closed-loop noise is white to
+    well above fs/2. What rises over that level below the edge is leakage
+    and flicker noise piling up on Cf over many cycles, which the clocked
+    loop does not see as an error of one sample. The flicker part is the
+    OTA's input-referred noise over the band less its white density at the
+    edge, which the transfer part already holds, spread over a whole
+    sample. The four add in power. "uncredited" is the total with the
+    common part counted in both phases as if the two were independent.
     """
+    folder = Path(folder)
     edge = printed(output, "noise_edge_hz")
     low, high = printed(output, "noise_band_low_hz"), printed(output, "noise_band_high_hz")
-    sample = positive("the noise across C1", printed(output, "noise_sample_v"))
-    transfer = closed_loop(printed(output, "noise_transfer_above_v"),
-                           printed(output, "noise_transfer_edge_v_rthz"), edge)
+
+    # spectra of this run
+    frequency, first = device_densities(*read_raw(folder / "noise_phase1.raw"))
+    grid, second = device_densities(*read_raw(folder / "noise_phase2.raw"))
+    grid1, (path1,) = read_ac_wrdata(folder / "vcmi_path1.txt", 1)
+    grid2, (path2,) = read_ac_wrdata(folder / "vcmi_path2.txt", 1)
+    for other in (grid, grid1, grid2):
+        if other.shape != frequency.shape or not np.allclose(other, frequency, rtol=1e-6):
+            raise ValueError("the noise spectra and the paths from vcmi differ in frequency")
+    whole1, whole2 = sum(first.values()), sum(second.values())
+    for key, whole in (("noise_sample_v", whole1), ("noise_transfer_v", whole2)):
+        if not math.isclose(math.sqrt(band_power(frequency, whole)), printed(output, key), rel_tol=0.01):
+            raise ValueError(f"the spectrum files do not give this run's {key}")
+
+    # common and independent parts
+    common, alone1, alone2 = split_common(first, second, path2 / path1,
+                                          lambda name: COMMON.search(name) is not None)
+    sample = positive("the noise across C1", math.sqrt(band_power(frequency, alone1)))
+    transfer = closed_loop(math.sqrt(band_power(frequency, alone2, low=edge)),
+                           math.sqrt(density_at(frequency, alone2, edge)), edge)
     band = excess(printed(output, "noise_ota_band_v"), printed(output, "noise_ota_edge_v_rthz"),
                   low, high)
-    parts = {"sample": sample, "transfer": transfer, "flicker": per_sample(band, oversampling)}
+    parts = {"sample": sample, "transfer": transfer,
+             "common": positive("the common noise", paired(frequency, common, path2 / path1, delay)),
+             "flicker": per_sample(band, oversampling)}
     parts["total"] = math.hypot(*parts.values())
+    parts["uncredited"] = math.hypot(
+        math.sqrt(band_power(frequency, whole1)),
+        closed_loop(math.sqrt(band_power(frequency, whole2, low=edge)),
+                    math.sqrt(density_at(frequency, whole2, edge)), edge),
+        parts["flicker"])
     return parts
 
 
@@ -306,7 +340,7 @@ def main():
     output = run("noise", "benches/model/noise.sp")
     noise_startup = ramped_state(output, "noise_startup_mv")
     noise_phase2 = ramped_state(output, "noise_phase2_mv")
-    noise = noise_parts(output)
+    noise = noise_parts(output, folder)
 
     run("zero", "benches/offset.sp")
     bits, vint_at = decisions(folder, "offset.txt", vdd, OFFSET_FIRST, OFFSET_RUN)
@@ -343,8 +377,10 @@ def main():
     show("noise_ktc_uv", 1e6 * kt_over_c(C1, temperature))
     show("noise_sample_uv", 1e6 * noise["sample"])
     show("noise_transfer_uv", 1e6 * noise["transfer"])
+    show("noise_common_uv", 1e6 * noise["common"])
     show("noise_flicker_uv", 1e6 * noise["flicker"])
     show("noise_uv", 1e6 * noise["total"])
+    show("noise_uncredited_uv", 1e6 * noise["uncredited"])
     show("tau_ns", 1e9 * step["tau"])
     show("slew_v_per_us", 1e-6 * step["slew"])
     show("t_settle_ns", 1e9 * step["t_settle"])

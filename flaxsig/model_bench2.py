@@ -118,11 +118,11 @@ def main():
     deck = variant(folder, root / "benches/model/noise.sp", "noise1",
                    {"vrefn inn out q p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n sc_branch\n":
                     "vrefn inn out q p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n sc_branch1\n",
-                    "noise v(xsc.cl, xsc.cr)": "noise v(xsc.xsc.cl, xsc.xsc.cr)"})
+                    "v(xsc.cl, xsc.cr)": "v(xsc.xsc.cl, xsc.xsc.cr)"})
     output = run("noise", deck)
     noise_startup = ramped_state(output, "noise_startup_mv")
     noise_phase2 = ramped_state(output, "noise_phase2_mv")
-    noise = noise_parts(output)
+    noise = noise_parts(output, folder)
 
     # offset of the first integrator
     run("offset1", "benches/model/offset1.sp")

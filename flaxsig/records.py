@@ -165,6 +165,58 @@ def read_ac_wrdata(path, count):
     return freq.copy(), values
 
 
+def read_raw(path):
+    """Read a plot that ngspice wrote as an ASCII raw file (set filetype=ascii).
+
+    Returns the variable names, in the file's order, and an array with one
+    row per point and one column per variable. Names may hold spaces and
+    may repeat. Raises ValueError for a missing file, a plot that is not
+    real, a header whose counts do not fit the values, or NaN values.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    header = {}
+    for number, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            start = number + 1
+            break
+        header[key] = value.strip()
+    else:
+        raise ValueError(f"{path}: no variable list")
+    if header.get("Flags") != "real":
+        raise ValueError(f"{path}: flags '{header.get('Flags')}', a real plot needed")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count") from None
+
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split("\t")
+        if len(fields) < 3 or fields[1] != str(len(names)):
+            raise ValueError(f"{path}: garbled variable line {line!r}")
+        names.append(fields[2])
+    if len(names) != count or lines[start + count:start + count + 1] != ["Values:"]:
+        raise ValueError(f"{path}: {len(names)} variables listed, {count} announced")
+
+    tokens = " ".join(lines[start + count + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"{path}: {len(tokens)} values, expected {points} points "
+                         f"of {count} variables")
+    try:
+        data = np.array(tokens, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric value") from None
+    if not np.array_equal(data[:, 0], np.arange(points)):
+        raise ValueError(f"{path}: point numbers out of order")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN or infinity in the data")
+    return tuple(names), data[:, 1:].copy()
+
+
 # ----------------------------------------------------------------------------
 # Sampling
 # ----------------------------------------------------------------------------

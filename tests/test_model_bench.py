@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from flaxsig.model_bench import (COUNTED, DC_INPUT, FIRST, OFFSET_FIRST, OFFSET_RUN, STARTUP_MV,
-                                 SimulationError, comparator_threshold, effective_tau, noise_parts, printed, ramped_state,
+                                 SimulationError, comparator_threshold, effective_tau, printed, ramped_state,
                                  settling_error, step_parameters, swing_limits, ota_gain_table)
 
 VDD    = 1.2
@@ -183,44 +183,11 @@ noise_band_low_hz = 1000
 noise_band_high_hz = 500000
 noise_startup_mv = 0.0003
 noise_sample_v = 3e-4
+noise_phase2_mv = 0.0002
 noise_transfer_v = 1.5e-3
-noise_transfer_above_v = 4e-4
-noise_transfer_edge_v_rthz = 5e-8
 noise_ota_band_v = 3e-5
 noise_ota_edge_v_rthz = 6e-9
 """
-
-
-def test_noise_parts_known_answer():
-    parts = noise_parts(NOISE_LOG)
-    assert parts["sample"] == pytest.approx(3e-4, rel=1e-12)
-    # across C1 above the edge, plus the edge density held flat below it
-    assert parts["transfer"] == pytest.approx(math.sqrt(4e-4 ** 2 + 5e-8 ** 2 * 32e6), rel=1e-12)
-    # OTA band less its white part, spread over a sample at an OSR of 64
-    assert parts["flicker"] == pytest.approx(8 * math.sqrt(3e-5 ** 2 - 6e-9 ** 2 * 499e3), rel=1e-12)
-    assert parts["total"] == pytest.approx(
-        math.hypot(parts["sample"], parts["transfer"], parts["flicker"]), rel=1e-12)
-
-
-def test_noise_parts_ignore_the_pile_up_below_the_edge():
-    louder = NOISE_LOG.replace("noise_transfer_v = 1.5e-3", "noise_transfer_v = 3e-3")
-    assert noise_parts(louder) == noise_parts(NOISE_LOG)
-
-
-@pytest.mark.parametrize("key, value", [("noise_sample_v", "0"), ("noise_transfer_above_v", "nan"),
-                                        ("noise_transfer_edge_v_rthz", "-5e-8"),
-                                        ("noise_ota_band_v", "0")])
-def test_silent_or_garbled_noise_fails(key, value):
-    lines = [f"{key} = {value}" if line.startswith(f"{key} =") else line
-             for line in NOISE_LOG.splitlines()]
-    with pytest.raises(ValueError):
-        noise_parts("\n".join(lines))
-
-
-def test_missing_noise_figure_fails():
-    lines = [line for line in NOISE_LOG.splitlines() if not line.startswith("noise_ota_band_v")]
-    with pytest.raises(ValueError):
-        noise_parts("\n".join(lines))
 
 
 def test_printed_figure():

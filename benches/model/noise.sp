@@ -10,10 +10,18 @@ model_noise: noise of the sampling and integrating phases
 * the input. In phase 1 it is read from 1 kHz to 100 GHz, all of which the
 * sampling folds into the band. In phase 2 only Cf holds the summing node,
 * and leakage and flicker noise pile up on it at low frequency, where the
-* loop does not see them as an error of one sample. The noise across C1 is
-* therefore read above fs/2 (noise_edge_hz) and at that edge, and the model
-* bench takes the density at the edge as flat down to DC. The OTA alone
-* gives its input-referred noise over the signal band and at the edge.
+* loop does not see them as an error of one sample. The model bench reads
+* the phase-2 density above fs/2 (noise_edge_hz) and at that edge, and
+* takes the density at the edge as flat down to DC. The OTA alone gives its
+* input-referred noise over the signal band and at the edge.
+*
+* The bias noise of the OTA's vcmi branch stands on C1's right plate in
+* phase 1 and, through the loop, on the summing node in phase 2, so it is
+* common to both phases. The deck therefore writes the noise across C1 of
+* each phase device by device (noise_phase1.raw, noise_phase2.raw), and the
+* transfer from vcmi to the voltage across C1 in each phase, found by
+* driving a current into vcmi alone (vcmi_path1.txt, vcmi_path2.txt). All
+* of them share one grid, 20 points a decade from 1 kHz to 100 GHz.
 *
 * Each servo holds its amplifier's output at vcm. Its inductor is 1 nH for
 * the supply ramp and 1 MH, open at every noise frequency, for the noise.
@@ -42,6 +50,8 @@ Rsrv   fbr   inn   1k
 * about 20 fF: the comparator's input pair and kickback dummies on vint and
 * the vint wire, the load that out sees besides Cf in the modulator
 CL     out   0     20f
+* AC probe of the paths from vcmi, silent in .noise
+Iinj   0     vcmi  dc 0 ac 0
 
 * input through the bench source impedance
 Vin    vin_s 0     dc {vdd/2} ac 1 pwl(0 0 100n {vdd/2})
@@ -111,11 +121,24 @@ echo "noise_startup_mv = $&noise_startup_mv"
 let supply_v = v(vdd)
 set supply = "$&supply_v"
 
-* phase 1: noise across C1
-noise v(xsc.cl, xsc.cr) vin dec 20 1k 100g
-setplot noise2
+* phase 1: noise across C1, each device's density kept
+set filetype=ascii
+noise v(xsc.cl, xsc.cr) vin dec 20 1k 100g 1
 let sample_v = onoise_total
 echo "noise_sample_v = $&sample_v"
+setplot previous
+write noise_phase1.raw
+
+* transfer from vcmi to C1
+alter @vin[acmag] = 0
+alter @vacn[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 1k 100g
+let path1 = v(xsc.cl, xsc.cr)/v(vcmi)
+wrdata vcmi_path1.txt path1
+alter @vin[acmag] = 1
+alter @vacn[acmag] = 1
+alter @iinj[acmag] = 0
 
 * phase 2: S2N and S4 closed
 alter vp1 dc = 0
@@ -130,32 +153,33 @@ op
 let noise_phase2_mv = 1000*(abs(v(xota.x) - $x_ramp) + abs(v(out) - $out_ramp))
 echo "noise_phase2_mv = $&noise_phase2_mv"
 
-* across C1 over the whole sweep, low-frequency pile-up included, for
-* reference
-noise v(xsc.cl, xsc.cr) vin dec 20 1k 100g
-setplot noise4
+* across C1 over the whole sweep, low-frequency pile-up included
+noise v(xsc.cl, xsc.cr) vin dec 20 1k 100g 1
 let transfer_v = onoise_total
 echo "noise_transfer_v = $&transfer_v"
+setplot previous
+write noise_phase2.raw
 
-* across C1 above the edge, and its density at the edge
-noise v(xsc.cl, xsc.cr) vin dec 20 $&noise_edge_hz 100g
-setplot noise6
-let transfer_above_v = onoise_total
-echo "noise_transfer_above_v = $&transfer_above_v"
-setplot noise5
-let transfer_edge = onoise_spectrum[0]
-echo "noise_transfer_edge_v_rthz = $&transfer_edge"
+* transfer from vcmi to C1
+alter @vin[acmag] = 0
+alter @vacn[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 1k 100g
+let path2 = v(xsc.cl, xsc.cr)/v(vcmi)
+wrdata vcmi_path2.txt path2
+alter @vin[acmag] = 1
+alter @vacn[acmag] = 1
+alter @iinj[acmag] = 0
 
 * OTA input-referred over the band, and its density at the edge. A dec
 * sweep stops at its last point under fstop (447 kHz for this band), so
 * the band is swept in 1 kHz steps.
 noise v(outn) vacn lin 500 $&noise_band_low_hz $&noise_band_high_hz
-setplot noise8
 let ota_band_v = inoise_total
 echo "noise_ota_band_v = $&ota_band_v"
 let edge_top = 2*noise_edge_hz
 noise v(outn) vacn dec 10 $&noise_edge_hz $&edge_top
-setplot noise9
+setplot previous
 let ota_edge = inoise_spectrum[0]
 echo "noise_ota_edge_v_rthz = $&ota_edge"
 rusage time
