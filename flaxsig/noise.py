@@ -142,16 +142,15 @@ def paired(frequency, power, ratio, delay):
         raise ValueError("the ratio of the paths does not fit the spectrum")
     if not (math.isfinite(delay) and delay > 0.0):
         raise ValueError(f"the delay is {delay}")
+    if np.any(power <= 0.0):
+        raise ValueError("the common density must be positive at every frequency")
 
     step = 1.0 / (32.0 * delay)
     grid = np.union1d(frequency, np.arange(step, frequency[-1], step))
     grid = grid[grid >= frequency[0]]
-    logs = np.log(frequency)
-    floor = np.max(power) * 1e-300
-    fine = np.exp(np.interp(np.log(grid), logs, np.log(np.maximum(power, floor))))
-    fine[np.interp(np.log(grid), logs, power) == 0.0] = 0.0
-    turn = (np.interp(np.log(grid), logs, ratio.real)
-            + 1j * np.interp(np.log(grid), logs, ratio.imag))
+    at, logs = np.log(grid), np.log(frequency)
+    fine = np.exp(np.interp(at, logs, np.log(power)))
+    turn = np.interp(at, logs, ratio.real) + 1j * np.interp(at, logs, ratio.imag)
     weight = np.abs(1.0 - turn * np.exp(2j * np.pi * grid * delay)) ** 2
     return math.sqrt(band_power(grid, fine * weight))
 

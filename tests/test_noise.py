@@ -258,6 +258,11 @@ def test_garbled_pairing_fails(ratio, delay):
         paired(GRID, np.full(GRID.size, 1e-16), ratio, delay)
 
 
+def test_silent_common_density_fails():
+    with pytest.raises(ValueError, match="positive"):
+        paired(GRID, np.where(GRID > 1e6, 0.0, 1e-16), np.ones(GRID.size), DELAY)
+
+
 # ----------------------------------------------------------------------------
 # Common and independent parts
 # ----------------------------------------------------------------------------
