@@ -1536,40 +1536,191 @@ the transistors at the first counted strobe.
 7.7 Noise of the second-order loop
 ----------------------------------
 
-The sampled-noise estimate (datasheet section 9) reads 0.28 to 0.96 mV a
-sample for sdm2's first integrator over the five corners (run O), against 0.18 to 0.23 mV of kT/C for C1. The cold corners
-are near kT/C and the flicker part. At the hot corners the bias noise of the
-OTA's vcmi branch dominates: it reaches vcmi up to about 13 MHz, where R9
-and M9's gate end it, and it stands on C1's right plate in both phases. At
-ff, 1.32 V, 105 C the parts are 0.69 mV sampling, 0.58 mV integrating and
-0.34 mV flicker, and the model's SNDR at -6 dBFS reads 59.7 dB against the
-design's own 60 dB. The figure is one seed and one start state; at tt,
-1.20 V, 27 C, where the row reads 61.6 dB, 35 seeds and starts read 58.3 to
-61.4 dB (median 59.5 dB). Three changes were tried against it.
+The sampled-noise estimate (datasheet section 9) read 0.28 to 0.96 mV a
+sample for sdm2's first integrator over the five corners (run O), against
+0.18 to 0.23 mV of kT/C for C1. The cold corners are near kT/C and the
+flicker part. At the hot corners the bias noise of the OTA's vcmi branch
+dominates: it reaches vcmi up to about 13 MHz, where R9 and M9's gate end
+it, and it stands on C1's right plate in both phases. In run O the
+estimate counted it twice, as if the two phases were independent, and at
+ff, 1.32 V, 105 C the parts were 0.69 mV sampling, 0.58 mV integrating and
+0.34 mV flicker, and the model's SNDR at -6 dBFS read 59.7 dB against the
+design's own 60 dB. At tt, 1.20 V, 27 C, where the row read 61.6 dB, 35
+seeds and starts read 58.3 to 61.4 dB (median 59.5 dB).
+
+S3 leaves C1's right plate at vcmi when it opens at the end of phase 1,
+and in phase 2 the loop holds the summing node at inp, which is vcmi. The
+charge moved into Cf is C1 times the voltage across C1 at the end of
+phase 1 less that at the end of phase 2, half a period (7.8 ns) later, so
+the part of vcmi's noise well below fs/2 cancels, as in correlated double
+sampling. The estimate now pairs the first OTA's noise over that delay.
+Every device of the first OTA reaches C1 in phase 1 through vcmi alone, so
+their density across C1 in phase 1 is the common density S(f). The noise
+deck finds the transfer from vcmi to the voltage across C1 in each phase,
+H1 and H2, by driving a current into vcmi alone in an AC run, and the
+common part of a sample is
+
+.. math::
+
+   \sigma_c^2 = \int S(f) \left| 1 - \frac{H_2(f)}{H_1(f)} e^{j 2 \pi f \Delta t} \right|^2 df
+
+with ngspice's phasors (e^{j 2 pi f t}), so that a lag of the summing node
+behind vcmi shortens the delay. For H2 = H1 the weight is 4 sin^2(pi f
+dt), which is zero at DC and 2 on average far above 1/dt. H2/H1 is within
+0.1% and 3 degrees of one up to 13 MHz at ff, 1.32 V, 105 C. The estimate
+assumes that the noise is stationary and that each plate follows vcmi as
+the AC transfer of its phase says, which holds for noise well inside the
+loop's bandwidth, because the loop settles within the phase. Each OTA
+device's share in phase 2 is the squared magnitude of H2/H1 times its
+phase-1 density, but never more than its whole phase-2 density, and the
+rest of phase 2 (the pair, S4, the DAC switches) stays in the integrating
+part. The estimate is from .noise and is still an estimate, not a
+simulated noise.
+
+The credit is modest, because only 37% of the common power at ff, 1.32 V,
+105 C lies below 13 MHz, and the part near fs (the half-period delay puts
+the weight at 4 there) counts more than before. Treated as white over
+fs/2, the paired part is 1.2 dB above its own in-band density folded from
+all multiples of fs, so the white model stays on the safe side for it. The
+table gives the parts from `signoff sim signoff/sdm2.toml model2` on
+commit b0831c9 (before) and bc97bc2 (after), single runs with the
+extracted OTA core. The other three corners name run O for the figures
+before.
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 25 30
+   :widths: 22 12 12 12 12 12 12 10
 
-   * - Change
-     - Noise at ff, 1.32 V, 105 C
-     - Cost
-   * - 10 pF from vcmi to vss in sc_branch1
-     - 0.58 mV at tt (0.81 mV before)
-     - the first integrator's step took 10 to 14 ns at every corner,
-       because vcmi then recovers from each switch kick with 20 ns
-   * - 2 pF from vcmi to vss
-     - 0.85 mV (0.96 mV before)
-     - the first step took 7.74 ns at ss, 1.08 V, 105 C, poly bcs
-   * - ibias1 at 12 uA
-     - 0.93 mV
-     - 0.2 mW, and 0.1 dB
+   * - Corner
+     - sampling (uV)
+     - integrating (uV)
+     - common (uV)
+     - flicker (uV)
+     - total (uV)
+     - before (uV)
+     - SNDR (dB)
+   * - ff_1p32V_105C
+     - 242
+     - 311
+     - 694
+     - 336
+     - 865
+     - 963
+     - 61.1 (59.7)
+   * - tt_1p20V_27C
+     - 196
+     - 218
+     - 576
+     - 277
+     - 703
+     - 809
+     - 62.2 (61.6)
+   * - ss_1p08V_m40C
+     - 147
+     - 34
+     - 1
+     - 231
+     - 276
+     - 279
+     - 67.0 (68.3)
+   * - ss_1p08V_105C_poly_bcs
+     - 212
+     - 227
+     - 464
+     - 371
+     - 671
+     - 758
+     - 62.4 (61.6)
+   * - sf_1p08V_m40C_bcs
+     - 183
+     - 50
+     - 16
+     - 222
+     - 292
+     - 324
+     - 67.8 (66.4)
 
-The source sits inside the drawn core: R9 (50 kohm) with M9's gate is the
-filter that keeps the tail's kick off vcmi (note 6.2), and its noise,
-kT/C of M9's gate, passes to vcmi through node A and M13. A capacitor on
-M9's gate inside the core would lower it, and is not drawn. The row stays
-in signoff/pending with its figure.
+At the cold corners the noise deck's operating point holds S3 and S4 in
+subthreshold. Their boosted gates get no boost in a DC solution and rest
+at 0.88 V at ss, 1.08 V, -40 C, against vcmi at 0.59 V, where a running
+cycle lifts them to about vdd + 0.45 V. The transfer from vcmi to C1 there
+falls to 0.1% at 10 MHz, so the estimate at the cold corners holds little
+of the OTA's noise, with or without the pairing, and reads low. At
+ff, 1.32 V, 105 C the gates rest at 1.20 V and both switches conduct.
+
+The SNDR column is the bench's one seed and start, after and (before). The
+model sweeps' 35 seeds and start states at -6 dBFS, run on the parameters
+of each run, read as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - Before
+     - After
+   * - ff_1p32V_105C
+     - 57.0 to 60.3 dB, median 58.4 dB
+     - 58.1 to 61.5 dB, median 59.1 dB
+   * - tt_1p20V_27C
+     - 58.3 to 61.4 dB, median 59.5 dB
+     - 59.5 to 62.9 dB, median 60.8 dB
+
+The row now holds at the bench's seed at both corners, and the median at
+tt, 1.20 V, 27 C clears 60 dB by 0.8 dB. At ff, 1.32 V, 105 C the median
+still misses by 0.9 dB.
+
+A capacitor on M9's gate behind R9 would lower the common part, and is not
+drawn. Its effect was estimated in a scratch copy of the OTA schematic
+with an ideal capacitor from g9 to vss: the noise deck at ff, 1.32 V, 105
+C, with the schematic OTA, and the model with the parameters of the run
+after at that corner with only the noise replaced, over the 35 seeds and
+start states of the model sweeps. The start-up columns come from a 1.5 us
+transient of the noise deck's supply ramp with the same schematic, and
+give the deviation of vcmi at 275 ns, where the offset bench starts to
+count, and the time at which vcmi stays within 1 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - Cg9
+     - common (uV)
+     - total (uV)
+     - SNDR median (dB)
+     - vcmi at 275 ns, ff / ss (mV)
+     - vcmi within 1 mV, ff / ss (ns)
+   * - none
+     - 722
+     - 891
+     - 59.4
+     - 0.002 / 0.000
+     - 126 / 129
+   * - 0.3 pF
+     - 526
+     - 741
+     - 60.5
+     - 0.007 / 0.002
+     - 164 / 133
+   * - 0.5 pF
+     - 504
+     - 725
+     - 60.6
+     - 0.02 / 0.31
+     - 158 / 235
+   * - 1 pF
+     - 489
+     - 715
+     - 60.5
+     - 4.1 / 13.0
+     - 352 / 430
+
+ss is ss, 1.08 V, -40 C, poly wcs. The schematic OTA reads 3% more noise
+than the extracted core at ff. Beyond 0.3 pF the common part falls
+little, because the rest of it comes from the vcmi branch itself (M13, MC,
+R1, R2) and node A (M11, Mb), which R9 does not filter. 1 pF leaves vcmi
+13 mV off at 275 ns at the cold corner, well inside the offset bench's
+count, so 0.3 pF takes most of the gain at no start-up cost.
 
 7.8 Run time with sdm2
 ----------------------
