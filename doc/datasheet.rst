@@ -524,8 +524,10 @@ sample as white Gaussian noise with a fixed seed. The circuit ramps up with
 its switches held in the levels of one phase, and the operating point of
 each phase is checked against the ramped state. A cycle moves C1 times the
 change of the voltage across C1 into Cf, so the noise across C1 at the end
-of each phase refers to the input as it stands. The estimate adds three
-parts in power.
+of each phase refers to the input as it stands. The OTA's noise reaches C1
+in phase 1 only through vcmi, on C1's right plate, and in phase 2 through
+vcmi, which the loop copies onto the summing node, and through the loop
+itself. The estimate adds four parts in power.
 
 .. list-table::
    :header-rows: 1
@@ -533,11 +535,14 @@ parts in power.
    * - Part
      - Simulation
    * - Sampling
-     - noise across C1 in phase 1 from 1 kHz to 100 GHz, all of which the
-       sampling folds into the band
+     - noise across C1 in phase 1 from 1 kHz to 100 GHz, less the OTA's,
+       all of which the sampling folds into the band
    * - Integrating
-     - noise across C1 in phase 2 above fs/2 (32 MHz), with the density at
-       32 MHz held flat down to DC
+     - noise across C1 in phase 2 less the OTA's share through vcmi, above
+       fs/2 (32 MHz), with the density at 32 MHz held flat down to DC
+   * - Common
+     - the OTA's noise across C1 in phase 1, paired with its share in
+       phase 2 half a period later
    * - Flicker
      - the OTA's input-referred noise over 1 kHz to 500 kHz less its white
        density at 32 MHz, as the sample noise that puts the same power into
@@ -550,15 +555,89 @@ the clocked loop does not see as an error of one sample. The rule recovers
 kT/C of an RC network within 2%, and drops such a pile-up in a test case
 (tests/test_noise.py).
 
-In run O the estimate reads 0.28 to 0.94 mV a sample over the five corners
-of the first-order loop, against 0.18 to 0.23 mV of kT/C for C1, and the
-largest figure is at ff, 1.32 V, 105 C, with 0.69 mV from sampling, 0.55 mV
-from integrating and 0.34 mV from flicker. The cold corners
-are near kT/C and the flicker part. At the hot corners the bias noise of the
-OTA's vcmi branch dominates, because it reaches vcmi up to about 13 MHz and
-stands on C1's right plate in both phases (design notes 7.7). The estimate
-counts that noise in both phases as if the two were unrelated, so it stays
-on the pessimistic side.
+The common part has the density S(f) of the OTA's noise across C1 in
+phase 1. H1 and H2 are the transfers from vcmi to the voltage across C1 in
+phase 1 and phase 2, from an AC run that drives a current into vcmi alone,
+and dt is half a period (7.8 ns) from the end of phase 1 to the end of
+phase 2. The part is
+
+.. math::
+
+   \sigma_c^2 = \int S(f) \left| 1 - \frac{H_2(f)}{H_1(f)} e^{j 2 \pi f \Delta t} \right|^2 df
+
+in ngspice's phasors, which is S(f) 4 sin^2(pi f dt) for equal transfers.
+Noise well below fs/2 cancels, and noise far above it adds as two
+independent samples. In phase 2 each OTA device's share is the squared
+magnitude of H2/H1 times its phase-1 density, but never more than its
+whole phase-2 density, and the rest stays in the integrating part. The
+estimate assumes stationary noise and plates that follow vcmi as the AC
+transfer of each phase says.
+
+The table gives the parts of sdm2's first integrator from `signoff sim
+signoff/sdm2.toml model2` on commit bc97bc2, single runs with the extracted
+OTA core, beside the total that counts the common part in both phases as if
+they were independent, as run O did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sampling (uV)
+     - Integrating (uV)
+     - Common (uV)
+     - Flicker (uV)
+     - Total (uV)
+     - Unpaired (uV)
+   * - ff_1p32V_105C
+     - 242
+     - 311
+     - 694
+     - 336
+     - 865
+     - 963
+   * - tt_1p20V_27C
+     - 196
+     - 218
+     - 576
+     - 277
+     - 703
+     - 809
+   * - ss_1p08V_m40C
+     - 147
+     - 34
+     - 1
+     - 231
+     - 276
+     - 279
+   * - ss_1p08V_105C_poly_bcs
+     - 212
+     - 227
+     - 464
+     - 371
+     - 671
+     - 758
+   * - sf_1p08V_m40C_bcs
+     - 183
+     - 50
+     - 16
+     - 222
+     - 292
+     - 324
+
+The first-order loop shares the noise deck, its C1 and its OTA, so its
+estimate takes the same credit. In run O its estimate read 0.28 to 0.94 mV
+a sample over the five corners, against 0.18 to 0.23 mV of kT/C for C1,
+with the largest figure at ff, 1.32 V, 105 C. There it now reads 0.84 mV
+(0.94 mV unpaired), with 0.68 mV in the common part, and the first-order
+model's SNDR reads 48.6 dB (`signoff sim signoff/sdm.toml model` on commit
+bc97bc2, extracted OTA core).
+
+At the cold corners the deck's DC operating point leaves the boosted gates
+of S3 and S4 unboosted (0.88 V at ss, 1.08 V, -40 C, against vcmi at
+0.59 V), so both switches sit in subthreshold, and the estimate there
+holds little of the OTA's noise and reads low (design notes 7.7). The
+results tables of sections 5 and 11.3 hold the figures of run O, made
+before the pairing.
 
 The estimate of run L integrated the noise at vint in phase 2 from 1 kHz
 and referred it to the input by k. That counted the pile-up on Cf, and the
