@@ -1717,8 +1717,10 @@ count, and the time at which vcmi stays within 1 mV.
 
 ss is ss, 1.08 V, -40 C, poly wcs. The schematic OTA reads 3% more noise
 than the extracted core at ff. Beyond 0.3 pF the common part falls
-little, because the rest of it comes from the vcmi branch itself (M13, MC,
-R1, R2) and node A (M11, Mb), which R9 does not filter. 1 pF leaves vcmi
+little, because the rest of it comes from the drain noise of M11 and M9
+at node A and of M13 and M12, which the capacitor does not filter (with
+1 pF, 278, 210, 139 and 98 uV across C1 in phase 1, against 141 uV for
+each half of R9). 1 pF leaves vcmi
 13 mV off at 275 ns at the cold corner, well inside the offset bench's
 count, so 0.3 pF takes most of the gain at no start-up cost.
 
