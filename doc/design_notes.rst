@@ -1668,10 +1668,11 @@ of each run, read as follows.
 
 The row now holds at the bench's seed at both corners, and the median at
 tt, 1.20 V, 27 C clears 60 dB by 0.8 dB. At ff, 1.32 V, 105 C the median
-still misses by 0.9 dB.
+still misses by 0.9 dB, so the row stays in signoff/pending.
 
-A capacitor on M9's gate behind R9 would lower the common part, and is not
-drawn. Its effect was estimated in a scratch copy of the OTA schematic
+R9 (50 kohm) with M9's gate is the filter that keeps the tail's kick off
+vcmi (note 6.2), and a capacitor on M9's gate behind R9 would lower the
+common part. It is not drawn. Its effect was estimated in a scratch copy of the OTA schematic
 with an ideal capacitor from g9 to vss: the noise deck at ff, 1.32 V, 105
 C, with the schematic OTA, and the model with the parameters of the run
 after at that corner with only the noise replaced, over the 35 seeds and
