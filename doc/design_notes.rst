@@ -1547,6 +1547,25 @@ ff, 1.32 V, 105 C the parts were 0.69 mV sampling, 0.58 mV integrating and
 0.34 mV flicker, and the model's SNDR at -6 dBFS read 59.7 dB against the
 design's own 60 dB. At tt, 1.20 V, 27 C, where the row read 61.6 dB, 35
 seeds and starts read 58.3 to 61.4 dB (median 59.5 dB).
+Three changes were tried against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - Change
+     - Noise at ff, 1.32 V, 105 C
+     - Cost
+   * - 10 pF from vcmi to vss in sc_branch1
+     - 0.58 mV at tt (0.81 mV before)
+     - the first integrator's step took 10 to 14 ns at every corner,
+       because vcmi then recovers from each switch kick with 20 ns
+   * - 2 pF from vcmi to vss
+     - 0.85 mV (0.96 mV before)
+     - the first step took 7.74 ns at ss, 1.08 V, 105 C, poly bcs
+   * - ibias1 at 12 uA
+     - 0.93 mV
+     - 0.2 mW, and 0.1 dB
 
 S3 leaves C1's right plate at vcmi when it opens at the end of phase 1,
 and in phase 2 the loop holds the summing node at inp, which is vcmi. The
