@@ -20,10 +20,12 @@ XM9   a     g9    vss  vss sg13_lv_nmos w=28u   l=0.9u  ng=7   $ about 40 uA int
 * The tail swings by tens of millivolts at each integrating phase and kicks
 * the ibias line through the Cgd of M5. M9 sets the current of A, and from
 * it M13 sets vcmi, so the kick came back as a vcmi drift of 2 mV with a
-* time constant of about 3 ns. M9's gate is therefore filtered by R9 and
-* its own gate capacitance (about 12 ns).
+* time constant of about 3 ns. M9's gate is therefore filtered by R9, its
+* own gate capacitance and CG9 (about 30 ns). CG9 also keeps R9's and the
+* mirror's noise off node A, which M13 would carry to vcmi.
 XR9A  ibias g9m   vss rppd w=0.5u l=43u b=0                      $ 25 kohm, two segments in series
 XR9B  g9m   g9    vss rppd w=0.5u l=43u b=0
+XCG9  g9    vss   cap_cmim w=14u l=14u                         $ 0.3 pF beside M9's gate, ends vcmi's bias noise near 5 MHz
 
 * The output swing kicks about 13 fC into the gate of M7 through its Cgd.
 * M7 therefore has a diode of its own, fed from the replica M11, so that
@@ -38,7 +40,7 @@ XMB7  g7    g7    vss  vss sg13_lv_nmos w=12u   l=1.8u  ng=3   $ three unit fing
 * The cascodes M1C and M2C lift the first-stage gain. The NMOS output
 * resistance of this kit (VA about 1 to 2.5 V) held a plain pair to 52 dB.
 XM1   d1    inp   tail vss sg13_lv_nmos w=26.4u l=0.3u  ng=8   $ 7.9 um2, small gate for the feedback factor, Vt sigma about 1.4 mV
-XM2   d2    inn   tail vss sg13_lv_nmos w=26.4u l=0.3u  ng=8   $ matched to M1; gm/Id about 15, moderate inversion
+XM2   d2    inn   tail vss sg13_lv_nmos w=26.4u l=0.3u  ng=8   $ matched to M1; gm/Id 15 to 18, moderate inversion
 XM1C  x     vcas  d1   vss sg13_lv_nmos w=16u   l=0.3u  ng=4   $ short, so its source pole stays well above the UGB
 XM2C  y     vcas  d2   vss sg13_lv_nmos w=16u   l=0.3u  ng=4   $ matched to M1C
 XM3   y     y     vdd  vdd sg13_lv_pmos w=15.6u l=0.26u ng=4   $ at M6's Vsg, long for first-stage gain, mirror pole near 1.3 GHz

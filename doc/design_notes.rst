@@ -1691,7 +1691,7 @@ still misses by 0.9 dB, so the row stays in signoff/pending.
 
 R9 (50 kohm) with M9's gate is the filter that keeps the tail's kick off
 vcmi (note 6.2), and a capacitor on M9's gate behind R9 would lower the
-common part. It is not drawn. Its effect was estimated in a scratch copy of the OTA schematic
+common part. It is now drawn as CG9 of 0.3 pF (section 8.6). Its effect was estimated in a scratch copy of the OTA schematic
 with an ideal capacitor from g9 to vss: the noise deck at ff, 1.32 V, 105
 C, with the schematic OTA, and the model with the parameters of the run
 after at that corner with only the noise replaced, over the 35 seeds and
@@ -1930,29 +1930,39 @@ about 20% at this corner.
 
 The step needs a larger feedback factor or a larger gm1/Cc, and the phase
 margin at sf, 1.08 V, -40 C, bcs with 11 uA (62.1 deg on the schematic,
-60.2 deg extracted) leaves no room for gm1/Cc as the amplifier stands. The
-change takes the room from the pair itself.
+60.2 deg extracted) left no room for gm1/Cc. The change takes the room
+from the pair's gate, and spends part of the phase margin that the
+smaller pair gives back on a smaller Cc.
 
 - Input pair M1 and M2 at 26.4/0.3 um on eight fingers (3.3 um) in place
   of 44/0.5 um, the same W/L in 36% of the area. The feedback factor rises
-  from 0.450 to 0.524 on the schematic. The phase margin at sf, -40 C rose
-  by 10 deg with it, because the smaller pair unloads the cascode sources
-  and the tail. MC follows the pair's finger (36 fingers of 3.3/0.3 um).
-  The pair's threshold sigma rises by 1.67 times, to about 2 mV for the
-  pair, against 5 mV of offset sigma.
-- Cc at 15.25 um square (0.35 pF) in place of 16 um, gm1/Cc up by 10%.
-- M6, M3, M4 and every PMOS biased from node A (M11, MP7, M12, M13) 1.5
-  times as wide (M6 on 24 fingers), so every current stays and X rises by
-  about 25 mV at ss, 1.08 V, 105 C. The stack below X gains that room,
-  Vdsat6 falls by 12 mV, and the output pole rises with gm6.
+  from 0.450 to 0.524 on the schematic. gm1 falls by 2% at ss, 105 C and
+  by 7% at sf, -40 C, and the unity-gain frequency with it, so the phase
+  margin at sf, -40 C rose by 10 deg with the pair alone. MC keeps the
+  pair's finger (36 fingers of 3.3/0.3 um). The pair's threshold sigma
+  rises by 1.67 times, to about 2 mV for the pair.
+- Cc at 15.5 um square (0.36 pF) in place of 16 um.
+- M6 and every PMOS biased from node A (M11, MP7, M12, M13) 1.5 times as
+  wide (M6 on 24 fingers), so every current stays and X rises by about
+  25 mV at ss, 1.08 V, 105 C. The stack below X gains that room and Vdsat6
+  falls by 12 mV.
+- M3 and M4 at 15.6/0.26 um in place of 8.8/0.22 um, at M6's Vsg, for
+  1.7 dB more first-stage gain. Their mirror pole falls to about 1.3 GHz.
 - R2 at 28 um in place of 36 um, which moves about 25 mV from the pair to
   the cascode at the hot corners with the poly at wcs, where the cascode
   was in triode.
-- The inn wiring of the drawn core shortened, with inn's gate track no
-  longer beside inp's.
+- CG9, 0.3 pF from M9's gate to vss (section 8.6).
+- In the drawn core, inn's trunk stands beside the pair row in place of
+  the left channel, and inn's gate track lies next to the vss track, not
+  inp's. inn carries 7.7 fF of wiring in place of 28.0 fF.
 
-The table compares the schematic before and after the change at the points
-that bound the rows (scratch runs of ota_ac and integrator_step).
+The faster step comes from the feedback factor, 0.450 to 0.524, and from
+inn's wiring. gm1/Cc at the loop's crossing (gain times frequency at
+120 MHz) moved from 287 to about 300 MHz at ss, 1.08 V, 105 C.
+
+The table compares the extracted core before (commit 4a0e607) and after
+the change (commit of this section), from `signoff sim` of ota_ac and
+integrator_step at every locked corner and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -1961,53 +1971,115 @@ that bound the rows (scratch runs of ota_ac and integrator_step).
    * - Figure and point
      - Before
      - After
-   * - Step at 9 and 10 uA, ss, 1.08 V, 105 C, poly bcs
-     - 6.87, 6.24 ns
-     - 6.10, 5.60 ns
-   * - Phase margin at 9, 10, 11 uA, sf, 1.08 V, -40 C, bcs
-     - 64.8, 63.4, 62.1 deg
-     - 67.1, 65.8, 64.7 deg
-   * - Phase margin at ff, 1.32 V, -40 C, bcs and fs, 1.08 V, -40 C, bcs
-     - 66.0, 63.7 deg
-     - 70.0, 67.6 deg
-   * - DC gain at ss, 1.08 V, 105 C with the poly at bcs and at wcs
-     - 56.2, 55.5 dB
-     - 56.1, 55.7 dB
-   * - DC gain at fs, 1.08 V, 105 C, wcs (a crossing)
-     - 54.7 dB
-     - 55.2 dB
-   * - Vds5 - Vdsat5 at 9, 10, 11 uA, ss, 1.08 V, 105 C, poly bcs
-     - -2.6, 5.5, 12.5 mV
-     - -0.1, 8.5, 16.1 mV
-   * - Zero over output pole, five locked corners at their temperature
-     - 0.730 to 1.589
-     - 0.736 to 1.421
-   * - Supply current of the OTA at tt, 1.20 V, 27 C
-     - 975 uA
-     - 1012 uA
+   * - Step at 10 uA, ss, 1.08 V, 105 C, poly bcs
+     - 6.85 ns
+     - 5.64 ns
+   * - Step at 9 and 11 uA there
+     - 7.05, 6.35 ns
+     - 5.99, 5.28 ns
+   * - Step at 45 and 55% duty there
+     - 6.83, 6.87 ns
+     - 5.64, 5.64 ns
+   * - Phase margin, least at 10 uA (sf, 1.08 V, -40 C, bcs)
+     - 61.3 deg
+     - 63.6 deg
+   * - Phase margin at 11 uA there (9 uA after: 64.8 deg)
+     - 60.2 deg
+     - 62.6 deg
+   * - DC gain, least over the locked points
+     - 55.5 dB
+     - 56.6 dB (sf, 1.08 V, bcs at 105 C)
+   * - Vds5 - Vdsat5, least (ss, 1.08 V, 105 C, poly bcs)
+     - 5.5 mV
+     - 8.4 mV
+   * - Zero over output pole, locked points
+     - 0.73 to 1.69
+     - 0.69 to 1.46
+   * - Unity-gain frequency, least
+     - 341 MHz
+     - 360 MHz
 
-The extracted core adds inn's wiring to the step and about 2 deg of phase
-loss at sf, -40 C (x, the cascode sources, y and z share it). With the
-wiring of inn cut to half, the step at 9 uA should be near 6.4 ns and the
-phase margin at 11 uA near 63 deg extracted.
+The tail stays within 10 mV of its Vdsat at ss, 1.08 V, 105 C, poly
+bcs, against the 30 mV that was aimed at. The stack below X holds about
+55 mV over the three devices' own Vdsat there, and the poly corners move
+R1's and R2's drops by about 30 and 55 mV, so no split of that room gives
+the tail 30 mV and keeps the cascode saturated at both poly corners. The
+DC gain is 56 dB or more at every locked point with the tail as it is.
 
-The tail stays within 10 to 20 mV of its Vdsat at ss, 1.08 V, 105 C, poly
-bcs. The stack below X holds about 55 mV over the three devices' own
-Vdsat there, and the poly corners move R1's and R2's drops by about 30 and
-55 mV, so no split of that room gives the tail 30 mV and the cascode its
-saturation at both poly corners.
+8.4 Start state of the step bench
+---------------------------------
 
-8.4 Correlated noise of vcmi
-----------------------------
+With the new core, integrator_step read a falling step of -15.7 mV in
+place of -316 mV at ss, 1.08 V, 105 C, poly bcs at -40 and 27 C, and the
+settling measurement refused it as unsettled. Idle steps of 0.15 V and
+held input steps of 0.3 V keep vint on one lattice, so the fixed input of
+the bench had left vint within 2 mV of the comparator's threshold before
+the measured steps, and q came out 0 for the falling step. The bench now
+takes the input of cycles 6 and 7 from q, which places vint 75 to 225 mV
+below the threshold with q = 0 from any idle state, and measures the
+rising step first. The post script also refuses held steps that are not
+one rise and one fall of 0.2 V or more, so that a lost decision can no
+longer pass as a fast step (tests/test_post.py).
 
-vcmi is restored onto C1's right plate by S3 at the end of phase 1, and is
-the pair's reference half a period later at the end of phase 2, when the
-summing node follows it within the loop's bandwidth. The charge moved into
-Cf is C1 times the change of the voltage across C1 between those two
-instants, so a noise common to both instants enters as the difference of
-two samples 7.8 ns apart, and a density S(f) contributes the integral of
-4 S(f) sin^2(pi f 7.8 ns) in place of 2 S(f). Below 13 MHz, where vcmi's
-bias noise lies, that weight is under 0.4 of two independent samples. The
-estimate of the second-order loop takes that credit for the part of the
-noise across C1 that vcmi carries in both phases, and keeps the other parts
-independent.
+8.5 Zero tracking
+-----------------
+
+W6 of the review of the drawn core asked for the fit's C_X against a
+direct AC figure at X. A current injected into X with the input shorted
+gives the admittance of node X less the Cc branch. Its capacitive part
+on the first cut's schematic reads 340, 205, 182 and 172 fF at 100, 200,
+400 and 800 MHz at ss, 1.08 V, 105 C, poly bcs, and 496, 377, 221 and
+189 fF at ff, 1.32 V, -40 C, where the fit gives 238 and 443 fF. The
+fit's C_X is therefore right for the band it is fitted over. Above
+400 MHz node X carries the 170 to 190 fF of M6's gate and the junctions,
+and below it M6's Cgd multiplied by the second stage's gain, which the
+nodal model has no branch for and folds into C_X.
+
+zero_tracking reads 0.69 to 1.46 on the extracted core after the change
+(0.727 to 1.421 on the schematic), against the design's own 0.70 to 1.43.
+At each process corner the ratio falls by 1.4 to 1.6 times from -40 to
+105 C, and the spread over process at -40 C is 1.65 times, so no single
+size of M8 holds it. The bias chain cannot see two things. At 1.08 V
+M12 leaves M10 50 to 100 mV of overdrive, so M8 runs in moderate
+inversion, where its on-resistance follows kT/q over the current rather
+than 1/sqrt(K'n I), and Rz gm6 rises with temperature. And the output
+pole falls with C_X's Miller part, which grows with the second stage's
+gain when cold. A larger overdrive of M8 and M10 would need room above B
+that M12 does not have at 1.08 V. Three attempts are recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Change (schematic, locked points)
+     - Zero over pole
+     - Cost
+   * - M8 on seven fingers
+     - 0.68 to 1.30
+     - 4 deg of phase margin at sf, -40 C, and 0.2 ns of step
+   * - Cc at 16 um with the new pair and PMOS
+     - 0.70 to 1.32
+     - 0.7 ns of step at ss, 105 C
+   * - The change of section 8.3 (Cc at 15.5 um)
+     - 0.73 to 1.42, extracted 0.69 to 1.46
+     - none, the drawn core moves both ends out by 3 to 5%
+
+The row stays in signoff/pending with its figure.
+
+8.6 Capacitor on M9's gate
+--------------------------
+
+CG9 of 0.3 pF (cap_cmim, 14 um square) stands from g9 to vss beside R9.
+It lowers the bias noise that node A carries to vcmi (note 7.7) and
+filters the tail's kick that reaches M9's gate, and the step at ss,
+1.08 V, 105 C, poly bcs moved from 5.90 to 5.64 ns with it (extracted).
+R9 with M9's gate and CG9 settles in about 30 ns, and vcmi is within 1 mV
+by 164 ns after the supply ramp at ff, 1.32 V, 105 C, before any bench
+counts.
+
+8.7 Review of the change
+------------------------
+
+The plan above, with the two netlists, was reviewed before the core was
+redrawn (design review record, section 7). The review's figures that led
+to changes are in sections 8.3 to 8.5.

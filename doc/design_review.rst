@@ -557,3 +557,91 @@ that the README cites.
      - tests/test_noise.py (kT/C of an RC network within 2%, a pole on a
        leaky integrator, a flicker band), tests/test_model_bench.py, and
        the model rows of both configurations in run O
+
+7. Review of the settling margin plan
+=====================================
+
+The plan of design notes section 8 (its first version, with Cc at
+15.25 um and M3 and M4 unchanged) and the netlists of the OTA before and
+after it, the branch and its switches were given to a reviewer who had no
+part in them, with the specification. It worked cases with its own
+ngspice decks on the kit's models (AC and operating points at the process,
+supply, temperature and passive crossings, and one supply ramp) and by
+hand, and ran neither integrator_step nor a mismatch run nor any extracted
+view. The core was redrawn after the review. The table gives its
+findings, V1 to V6. Run S is the whole run of `.ci/run` that the README
+cites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - DC gain at ff, 1.08 V, 105 C, wcs fell to 54.81 dB with the change
+       (55.11 dB before), the cascode 7 mV out of saturation and the
+       shorter pair's lower output resistance taking the cascode's boost.
+     - blocks a row (at a crossing)
+     - M3 and M4 at 15.6/0.26 um, at M6's Vsg, raise the first stage's
+       output resistance without using room in the stack: 55.9 dB at that
+       crossing on the schematic, and 1.7 dB more at every corner. Cc went
+       from 15.25 to 15.5 um to keep the phase margin that the lower
+       mirror pole costs (design notes 8.3).
+     - ota_dc_gain at every locked point (run S); `make crossings`
+       (doc/crossings_after.md)
+   * - V2
+     - DC gain with the bench current 10% high at 1.08 V, 105 C: 53.9 dB
+       at fs, wcs and 54.0 dB at ff, wcs after the change, 53.2 and
+       54.0 dB before.
+     - blocks a row, if held at 11 uA
+     - The M3 and M4 change of V1 adds 1.7 dB there (55.1 dB at ff,
+       1.08 V, 105 C, wcs with 11 uA on the schematic). No row holds the
+       DC gain at 9 and 11 uA. The specification states the gain at the
+       bench's 10 uA, and the rows of the bench current hold the phase
+       margin and the step, where 10% moves the figure against its limit.
+     - ota_dc_gain at 10 uA (run S); not held at 11 uA
+   * - V3
+     - vcmi rose by 56 to 62 mV (0.620 V at tt, 1.20 V, 27 C), because
+       the shorter pair and MC need more Vgs, and the boosted S3 and S4
+       lose that much Vgs. With the output at vcmi + 0.3 V the gain fell
+       to 43.5 dB at ss, 1.08 V, -40 C, wcs, 11 uA.
+     - erodes margin
+     - vint is centred on vcm, the comparator's threshold, not on vcmi, so
+       the output range is vcm -+ 0.3 V, which ota_gain_low_swing and
+       ota_gain_high_swing hold (51.6 dB or more, extracted). S3 and S4
+       read 0.53 kohm or less against 2 kohm. The datasheet gives the new
+       vcmi.
+     - s3_ron, s4_ron, ota_gain_low_swing, ota_gain_high_swing and ota_ac's
+       vcmi_v at every locked point (run S)
+   * - V4
+     - The plan claimed gm1/Cc up by 10%. gm1 falls by 2% at ss, 105 C and
+       7% at sf, -40 C, 11 uA, and gain times frequency at 50 MHz moved by
+       +2% and -6% there.
+     - wrong figure
+     - Corrected: the step's gain comes from the feedback factor (0.450 to
+       0.524) and from inn's wiring (design notes 8.3). The netlist's gm/Id
+       comment was corrected to 15 to 18.
+     - Reading of design notes 8.3 and cells/ota.spice
+   * - V5
+     - The plan credited the smaller pair with 10 deg of phase margin at
+       sf, -40 C, where its own table showed 2.6 deg for the whole change,
+       and that rise comes from the lower unity-gain frequency.
+     - wrong figure
+     - Corrected: the pair alone raised it by 10 deg at the old Cc, mostly
+       through the lower unity-gain frequency, and the smaller Cc spends
+       most of it (design notes 8.3).
+     - ota_phase_margin, ota_phase_margin_ibias (run S)
+   * - V6
+     - With the output at vcmi - 0.3 V the open-loop phase margin is
+       53.9 deg at sf, 1.08 V, -40 C, bcs, 11 uA (48.2 deg before the
+       change).
+     - low
+     - Not taken. The row judges the amplifier at mid-rail, as the
+       specification states it. The amplifier works in the integrator at a
+       feedback factor of about 0.5, not 1, and the output range is vcm -+
+       0.3 V. No bench holds the phase margin at the ends of the swing.
+     - Not covered

@@ -118,7 +118,8 @@ def main():
     deck = variant(folder, root / "benches/model/noise.sp", "noise1",
                    {"vrefn inn out q p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n sc_branch\n":
                     "vrefn inn out q p1 p1_n p1d p1d_n p2 p2_n p2d p2d_n sc_branch1\n",
-                    "v(xsc.cl, xsc.cr)": "v(xsc.xsc.cl, xsc.xsc.cr)"})
+                    "v(xsc.cl, xsc.cr)": "v(xsc.xsc.cl, xsc.xsc.cr)",
+                    "xsc.xs3.g": "xsc.xsc.xs3.g", "xsc.xs4.g": "xsc.xsc.xs4.g"})
     output = run("noise", deck)
     noise_startup = ramped_state(output, "noise_startup_mv")
     noise_phase2 = ramped_state(output, "noise_phase2_mv")

@@ -68,6 +68,13 @@ Vp2d   p2d   0     dc 0
 Vp2dn  p2d_n 0     dc {vdd} pwl(0 0 100n {vdd})
 Vq     q     0     dc 0
 
+* The closed right-plate switch's gate is held at vdd + 0.4 V, the level
+* that its boost reaches in a running cycle. A DC solution leaves the boost
+* node near vdd - Vtn, where both switches sit in subthreshold at the cold
+* corners and the OTA's noise hardly reaches C1.
+Vg3    xsc.xs3.g 0   dc {vdd + 0.4} pwl(0 0 100n {vdd + 0.4})
+Vg4    xsc.xs4.g 0   dc 0
+
 * ----------------------------------------------------------------------------
 * OTA alone
 * ----------------------------------------------------------------------------
@@ -120,6 +127,8 @@ let noise_startup_mv = 1000*(abs(v(xota.x) - $x_ramp) + abs(v(out) - $out_ramp) 
 echo "noise_startup_mv = $&noise_startup_mv"
 let supply_v = v(vdd)
 set supply = "$&supply_v"
+let boost_v = v(vdd) + 0.4
+set boost = "$&boost_v"
 
 * phase 1: noise across C1, each device's density kept
 set filetype=ascii
@@ -149,6 +158,8 @@ alter vp2 dc = $supply
 alter vp2d dc = $supply
 alter vp2n dc = 0
 alter vp2dn dc = 0
+alter vg3 dc = 0
+alter vg4 dc = $boost
 op
 let noise_phase2_mv = 1000*(abs(v(xota.x) - $x_ramp) + abs(v(out) - $out_ramp))
 echo "noise_phase2_mv = $&noise_phase2_mv"
