@@ -17,7 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
-from flaxsig.bitstream import FULL_SCALE, density_error_pct_fs, equivalent_density, equivalent_input
+from flaxsig.bitstream import (FULL_SCALE, density_error_pct_fs, equivalent_density, equivalent_input,
+                               ones_density)
 from flaxsig.model import model_sndr, run_model, write_params
 from flaxsig.noise import closed_loop, excess, kt_over_c, per_sample, positive
 from flaxsig.post import PERIOD, decisions, show
@@ -317,6 +318,7 @@ def main():
     bits, vint_at = decisions(folder, "modulator.txt", vdd, FIRST - PERIOD, COUNTED + 1)
     q0, bits, vint_at = int(bits[0]), bits[1:], vint_at[1:]
     vcm = vdd / 2
+    density = ones_density(bits)
     density_transistor = equivalent_density(bits, vint_at[0], vint_at[-1])
 
     # model parameters of this corner
@@ -353,6 +355,7 @@ def main():
     show("swing_low_v", vint_min)
     show("swing_high_v", vint_max)
     show("gain_mid_db", 20 * math.log10(min(gain_table, key=lambda row: abs(row[0]))[1]))
+    show("density", density)
     show("density_transistor", density_transistor)
     show("density_model", density_model)
     show("density_error_pct_fs", density_error_pct_fs(density_model, density_transistor))
