@@ -18,7 +18,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # Main job: the whole modulator at +FS/4 at the typical corner
 all: setup layout pex
-	$(SIGNOFF) sim signoff/sdm.toml modulator --corner $(TYPICAL)
+	$(SIGNOFF) sim crossings/modulator.toml modulator --corner $(TYPICAL)
 
 # The second-order loop at typical: its blocks, 512 transistor cycles at
 # +FS/4 and the model beside them
@@ -76,7 +76,7 @@ doc/ota_layout.png: build/layout/ota.gds layout/picture.py
 
 # Whole modulator at -0.75 FS, a run too long for CI
 low-input: setup layout pex
-	$(SIGNOFF) sim signoff/sdm.toml modulator --corner $(TYPICAL) --at vin_dc=-0.225
+	$(SIGNOFF) sim crossings/modulator.toml modulator --corner $(TYPICAL) --at vin_dc=-0.225
 
 # Short benches and headroom at every crossing of the ranges, tabled in doc/
 # signoff exits 1 when a row misses, and the table is still wanted then. Any

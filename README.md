@@ -148,7 +148,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in
 ## Use
 
 ```
-make            # installs the Python packages, then runs the modulator at +FS/4 at tt, 1.2 V, 27 C
+make            # installs the Python packages, then runs the modulator at +FS/4 at tt, 1.2 V, 27 C (crossings/modulator.toml)
 make sdm2       # the second-order loop at tt: its blocks, 512 transistor cycles at +FS/4 and the model beside them
 make spectrum   # SNDR of a -6 dBFS tone and the power at tt, 1.2 V, 27 C
 make test       # pytest, the OTA layout, then signoff run on each configuration
@@ -156,7 +156,7 @@ make layout     # draws the OTA core into build/layout/ota.gds
 make pex        # Magic's extraction of the core with parallel fingers merged, build/layout/ota_pex.spice
 make picture    # renders doc/ota_layout.png from the layout
 make crossings  # short benches at the 40 crossings of the ranges, tables in doc/
-make low-input  # the modulator at -0.75 FS, a run too long for CI
+make low-input  # the modulator at -0.75 FS at tt, from the same configuration
 make model-sweeps CORNER=tt_1p20V_27C  # model bench at one corner, then long model records
 make model2-sweeps CORNER=tt_1p20V_27C # the same for the second-order loop
 make sdm2-long  # sdm2's transistor spectrum at tt and its density over 512 cycles at the other corners, in doc/sdm2_long.md
@@ -165,9 +165,12 @@ make long-spectrum  # the transistor spectrum over 2048 counted cycles at tt, ta
 make plots SPEC=build/signoff/sdm/spec RUN="name of the run"  # datasheet plots in doc/
 ```
 
-`make` prints the ones density and the equivalent input at +FS/4. `make
-test` is the command that continuous integration runs, and it ends with the
-CPU time of every ngspice run and their total.
+`make` prints the ones density and the equivalent input at +FS/4. CI does
+not run the modulator bench alone, because the model bench of
+`signoff/sdm.toml` runs the same deck at every corner and gives the
+function row its density. `make test` is the command that continuous
+integration runs, and it ends with the CPU time of every ngspice run and
+their total.
 
 The table gives the CPU time of each target with the layout already drawn.
 The figures of `make`, `make spectrum` and `make low-input` are the user and
@@ -193,7 +196,7 @@ measured" have not been run since the step limit at the strobe came in.
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
 | `layout/` | klayout.db script of the OTA core, its picture, the rule script (LU.b and wide-metal spacing) and the finger merge of the extraction |
-| `crossings/` | configurations run at every crossing of the ranges, outside CI |
+| `crossings/` | configurations run outside CI: every crossing of the ranges, the long records and the modulator bench alone |
 | `benches/` | ngspice decks, one a figure group; `benches/model/` holds the block decks of the model bench |
 | `model/` | real-number SystemVerilog models of the first-order modulator and of the second-order loop (sdm2), each with its file-driven testbench |
 | `flaxsig/` | measurement code (records, settling, bitstream, spectrum, compensation zero and pole), the post scripts of the benches, the runners of both models with the overload recovery of the second-order loop, the model bench and the plot script |
