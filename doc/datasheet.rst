@@ -510,10 +510,11 @@ With the input switch S1 on the early phase and the right-plate switch S3
 on the delayed one (a planted fault of signoff/sdm.toml), the input
 switch's channel charge stays on C1. The model takes in the zero-input
 offset that this leaves, but not the input-dependent part of the charge,
-so the agreement row saw the slip as 2.35% FS in run L. The same slip
-moves the nominal offset at tt, 1.20 V, 27 C to -27.9 mV, outside the
-+-15 mV window, so the fault is now held to the typical offset row, which
-catches it in one run of 25 cycles in place of the model bench's 529.
+so the agreement row saw the slip as 2.35% FS in run L and again on the
+circuit of run O (a `signoff sim` of the model bench at tt, 1.20 V, 27 C,
+extracted OTA). The fault is held to the agreement at typical alone. The
+same slip moves the nominal offset there to -27.9 mV, outside the
++-15 mV window.
 
 9. Noise estimate
 =================

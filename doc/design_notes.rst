@@ -1676,7 +1676,15 @@ and run O). The held steps print their sizes before the settling time, so
 a step that never settles still gives its size to the row.
 
 The sampling fault of sdm (S1 and S3 on swapped phases) moves the nominal
-offset at tt, 1.20 V, 27 C to -27.9 mV, outside the +-15 mV window, and is
-now held to offset_nominal_typical, one 25-cycle run, in place of the model
-agreement at typical, which reran the model bench's 529-cycle record. The
-clock fault is held to nonoverlap_21_typical in the same way.
+offset at tt, 1.20 V, 27 C to -27.9 mV, outside the +-15 mV window. It is
+held to model_agreement_typical, the model agreement at typical alone,
+because the specification asks for a planted fault that moves a figure of
+the model, and no other fault of sdm does. A `signoff sim` of the model
+bench at tt, 1.20 V, 27 C on a patched copy of commit 31c47d9 (200 ps
+ceiling) read an offset of -27.94 mV at zero input, which the model takes
+in, and an equivalent density of 0.5901 on transistors at +FS/4 against
+the model's 0.5784, that is 2.35% FS against the limit of 1% FS. The plain
+density fell to 0.5918, under the function row's 0.600. The fault reruns
+the model bench at one corner, about 10 CPU-minutes, in place of one
+25-cycle offset run, and offset_nominal_typical was removed. The clock
+fault is held to nonoverlap_21_typical in the same way.
