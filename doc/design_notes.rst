@@ -1680,7 +1680,7 @@ offset at tt, 1.20 V, 27 C to -27.9 mV, outside the +-15 mV window. It is
 held to model_agreement_typical, the model agreement at typical alone,
 because the specification asks for a planted fault that moves a figure of
 the model, and no other fault of sdm does. A `signoff sim` of the model
-bench at tt, 1.20 V, 27 C on a patched copy of commit 31c47d9 (200 ps
+bench at tt, 1.20 V, 27 C on a patched copy of commit 728210c (200 ps
 ceiling) read an offset of -27.94 mV at zero input, which the model takes
 in, and an equivalent density of 0.5901 on transistors at +FS/4 against
 the model's 0.5784, that is 2.35% FS against the limit of 1% FS. The plain
