@@ -34,8 +34,8 @@ CDO    dout   0      20f
 
 .save v(xdut.vint) v(xdut.p1) v(dout)
 * The step is held under 50 ps only around the strobe (strobe_step.inc), and
-* the ceiling is 200 ps elsewhere.
-.tran 100p {tend} 0 200p uic
+* the ceiling is 400 ps elsewhere.
+.tran 100p {tend} 0 400p uic
 
 .control
 set num_threads=1
