@@ -53,7 +53,6 @@ echo "startup_mv = $&startup_mv"
 * schematic's device names, so the tail is judged against its own Vdsat.
 * The other margins against each device's Vdsat are rows of
 * crossings/headroom.toml.
-let vds5_margin_mv = 1000*(v(xdut.tail) - 0.15)
 let vds5_vdsat_margin_mv = 1000*(@n.xdut.xm5.nsg13_lv_nmos[vds] - @n.xdut.xm5.nsg13_lv_nmos[vdss])
 let vds1_mv        = 1000*(v(xdut.d1) - v(xdut.tail))
 let vds1c_mv       = 1000*(v(xdut.x) - v(xdut.d1))
@@ -61,7 +60,6 @@ let vsd12_mv       = 1000*(v(vdd) - v(xdut.b))
 let vgs8_mv        = 1000*(v(xdut.b) - v(xdut.x))
 let vcmi_v         = v(vcmi)
 let idd_ua         = -1e6*i(vsup)
-echo "vds5_margin_mv = $&vds5_margin_mv"
 echo "vds5_vdsat_margin_mv = $&vds5_vdsat_margin_mv"
 echo "vds1_mv = $&vds1_mv"
 echo "vds1c_mv = $&vds1c_mv"

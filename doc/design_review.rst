@@ -645,3 +645,100 @@ cites.
        feedback factor of about 0.5, not 1, and the output range is vcm -+
        0.3 V. No bench holds the phase margin at the ends of the swing.
      - Not covered
+
+8. Review of the redesigned amplifier and sdm2
+==============================================
+
+The redesigned amplifier and the second-order loop were reviewed from the
+records of a whole run on commit 4a0e607 and from review runs of the
+integrator_step deck at ss, 1.08 V, 105 C, poly bcs with inn, vcmi, S4's
+gate and C1's left plate saved. The table gives its findings, X1 to X6,
+with what was done and the run or test that covers each. Run S is the
+whole run of `.ci/run` that the README cites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - X1
+     - The integrator step took 6.85 ns at 10 uA and 7.05 ns at 9 uA at
+       ss, 1.08 V, 105 C, poly bcs, and the phase margin at sf, 1.08 V,
+       -40 C, bcs was 61.3 deg (60.2 deg at 11 uA), with a phase-2
+       feedback factor of 0.425 and a loop bandwidth of about 115 MHz
+       where ota_ac's 341 MHz predicted 145 MHz. The record held no
+       budget of the step.
+     - erodes margin
+     - The budget is in design notes 8.1 and 8.2: the loop crosses where
+       gm1/(2 pi Cc) is about 285 MHz, because the zero below the output
+       pole lifts the unity-gain figure, and the extracted excess of the
+       step was inn's wiring (28 fF). The pair is 26.4/0.3 um, M6 and the
+       PMOS of node A 1.5 times as wide, M3 and M4 longer, Cc 0.36 pF, R2
+       shorter, CG9 added and inn's wiring cut to 7.7 fF (design notes
+       8.3). The held step bench now places its start state from q
+       (design notes 8.4).
+     - integrator_settling, integrator_settling_ibias,
+       integrator_settling_duty, ota_phase_margin, ota_phase_margin_ibias,
+       ota_dc_gain and tail_headroom (run S); tests/test_post.py
+   * - X2
+     - zero_tracking read 0.73 to 1.69 against the design's own 0.7 to
+       1.43, a spread of 2.3 times where the row allows 2.04, and the fit's
+       C_X was not checked against a direct figure (W6).
+     - blocks a row
+     - The fit's C_X agrees with the admittance of node X over the band of
+       the fit (design notes 8.5). Three attempts narrowed the spread to
+       0.69 to 1.46 on the extracted core (0.73 to 1.42 on the
+       schematic), and the row stays in signoff/pending with the analysis
+       of what the bias chain cannot see: M8 in moderate inversion at
+       1.08 V and the Miller part of C_X.
+     - zero_tracking at every locked point (run S), listed in
+       signoff/pending
+   * - X3
+     - sndr_model of sdm2 read 59.7 dB at ff, 1.32 V, 105 C against 60 dB,
+       and the median over 35 seeds at typical was 59.5 dB, because the
+       estimate put vcmi's bias noise on C1's right plate in both phases as
+       if independent.
+     - blocks a row
+     - The estimate pairs the first OTA's noise across the half period
+       between the phase ends (design notes 7.7, datasheet section 9), and
+       CG9 of 0.3 pF lowers the bias noise at node A (design notes 8.6).
+       The noise deck now holds the closed right-plate switch's gate at its
+       boosted level, without which the cold corners read low.
+     - tests/test_noise.py (a source common to both phases cancels to
+       within its 4 sin^2 weight, one independent in each does not, a
+       swapped sign and a garbled input fail); sndr_model of
+       signoff/sdm2.toml at five corners (run S)
+   * - X4
+     - CI took 195.2 CPU-minutes in run O, over 100 minutes on two cores,
+       and the model bench repeated the modulator bench's five 529-cycle
+       records.
+     - blocks landing
+     - The modulator bench left signoff/sdm.toml, and function_corners
+       reads the model bench's plain ones density of its 512 counted
+       decisions (`make` still runs the deck, through
+       crossings/modulator.toml). The long decks take a step ceiling of
+       400 ps away from the strobe, with every locked transistor figure
+       recorded at the five corners before and after (design notes 7.10).
+     - CPU total printed by .ci/run (run S); function_corners at five
+       corners (run S); tests/test_bitstream.py
+   * - X5
+     - No planted fault moved a figure of the model.
+     - blocks a requirement
+     - The sampling fault (S1 and S3's boost on swapped phases) is held to
+       model_agreement_typical. The model takes the zero-input offset and
+       misses the part of S1's charge that falls as the input rises.
+     - the fault of signoff/sdm.toml (run S)
+   * - X6
+     - doc/long_spectrum.md predated the redesign, ota_ac printed the dead
+       Vds5 - 0.15 V figure, and the DC gain missed at fs, 1.08 V, 105 C,
+       wcs (54.74 dB).
+     - docs
+     - `make long-spectrum` and `make crossings` were rerun on the new
+       core, the dead figure was dropped, and the M3 and M4 change and the
+       wider second stage lift the gain at the crossings (design notes
+       8.3).
+     - doc/long_spectrum.md, doc/crossings_after.md, doc/headroom_after.md
