@@ -1633,7 +1633,8 @@ place of 200 ps away from the strobe saved 9.5% of a 129-cycle modulator
 run at tt, 1.20 V, 27 C and moved its equivalent input by 3 uV. It was not
 taken, because it would change every locked transistor figure and was
 tried at one corner only, and it would bring the whole to about 178
-CPU-minutes, still at the limit. The total stands in signoff/pending.
+CPU-minutes, still at the limit. It was later taken after a record at all
+five corners (note 7.10).
 
 Signoff runs the configurations one after the other. On two workers the
 runs of run O pack as below, longest first, which gives 71.5 minutes for
@@ -1688,3 +1689,222 @@ density fell to 0.5918, under the function row's 0.600. The fault reruns
 the model bench at one corner, about 10 CPU-minutes, in place of one
 25-cycle offset run, and offset_nominal_typical was removed. The clock
 fault is held to nonoverlap_21_typical in the same way.
+
+7.10 Step ceiling away from the strobe
+--------------------------------------
+
+The modulator, offset and spectrum decks hold the step under 50 ps in the
+strobe window (note 5.6), and their ceiling elsewhere was raised from
+200 ps to 400 ps. The model bench of sdm runs the modulator and offset
+decks inside its command, so its transistor record and zero run changed
+too. Every locked transistor figure was recorded on the same circuit with
+both ceilings, the drawn OTA core extracted and the other blocks from
+their schematics. The 200 ps figures come from a `signoff run` of a
+scratch configuration that held the model, offset and spectrum benches
+and rows of signoff/sdm.toml, on commit 728210c with three runs at a time.
+The 400 ps figures come from `signoff run signoff/sdm.toml -j 3` on commit
+0444b97 (run Q). The mismatch samples use the same seeds in both.
+
+.. list-table:: Locked transistor figures with a 200 ps and a 400 ps ceiling
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - 200 ps
+     - 400 ps
+     - Limit
+   * - Ones density, model bench, +FS/4
+     - tt, 1.20 V, 27 C
+     - 0.6211
+     - 0.6211
+     - 0.600 to 0.650
+   * -
+     - ss, 1.08 V, -40 C
+     - 0.6211
+     - 0.6211
+     -
+   * -
+     - ff, 1.32 V, 105 C
+     - 0.6230
+     - 0.6230
+     -
+   * -
+     - ss, 1.08 V, 105 C, poly bcs
+     - 0.6230
+     - 0.6230
+     -
+   * -
+     - sf, 1.08 V, -40 C, bcs
+     - 0.6230
+     - 0.6230
+     -
+   * - Equivalent density, model bench, +FS/4
+     - tt, 1.20 V, 27 C
+     - 0.62186
+     - 0.62186
+     -
+   * -
+     - ss, 1.08 V, -40 C
+     - 0.62186
+     - 0.62193
+     -
+   * -
+     - ff, 1.32 V, 105 C
+     - 0.62237
+     - 0.62244
+     -
+   * -
+     - ss, 1.08 V, 105 C, poly bcs
+     - 0.62271
+     - 0.62278
+     -
+   * -
+     - sf, 1.08 V, -40 C, bcs
+     - 0.62263
+     - 0.62266
+     -
+   * - Model against transistors
+     - tt, 1.20 V, 27 C
+     - 0.131% FS
+     - 0.127% FS
+     - 1% FS max
+   * -
+     - ss, 1.08 V, -40 C
+     - 0.106% FS
+     - 0.099% FS
+     -
+   * -
+     - ff, 1.32 V, 105 C
+     - 0.188% FS
+     - 0.183% FS
+     -
+   * -
+     - ss, 1.08 V, 105 C, poly bcs
+     - 0.075% FS
+     - 0.052% FS
+     -
+   * -
+     - sf, 1.08 V, -40 C, bcs
+     - 0.028% FS
+     - 0.027% FS
+     -
+   * - Nominal offset, offset bench and the model bench's zero run
+     - tt, 1.20 V, 27 C
+     - -2.233 mV
+     - -2.220 mV
+     - +-15 mV
+   * -
+     - ss, 1.08 V, -40 C
+     - -1.544 mV
+     - -1.522 mV
+     -
+   * -
+     - ff, 1.32 V, 105 C
+     - -2.085 mV
+     - -2.028 mV
+     -
+   * -
+     - ss, 1.08 V, 105 C, poly bcs
+     - -1.542 mV
+     - -1.447 mV
+     -
+   * -
+     - sf, 1.08 V, -40 C, bcs
+     - -1.305 mV
+     - -1.291 mV
+     -
+   * - Offset sigma, 16 samples
+     - tt, 1.20 V, 27 C
+     - 1.669 mV
+     - 1.679 mV
+     - 5 mV max
+   * -
+     - ss, 1.08 V, -40 C
+     - 1.454 mV
+     - 1.466 mV
+     -
+   * -
+     - ff, 1.32 V, 105 C
+     - 1.912 mV
+     - 1.918 mV
+     -
+   * - SNDR, -6 dBFS, 1024 cycles
+     - tt, 1.20 V, 27 C
+     - 49.35 dB
+     - 49.29 dB
+     - 42 dB min
+   * - Power
+     - tt, 1.20 V, 27 C
+     - 1.2334 mW
+     - 1.2334 mW
+     - 1.5 mW max
+
+No figure moved materially. The plain densities are equal, and the
+equivalent densities moved by at most 7e-5 (0.04 mV of input). The model
+agreement moved by at most 0.023% FS. Every offset moved up, the nominal
+ones by 0.013 to 0.094 mV (most at ss, 1.08 V, 105 C, poly bcs) and the
+mismatch samples by 0.004 to 0.099 mV, so the sigmas moved by 0.006 to
+0.012 mV. The SNDR fell by 0.06 dB, inside the spread that the start
+state gives (note 2.8), and the power is equal to 0.1 uW.
+
+The next table gives the analysis time of each run from its log. Both
+runs shared the 8 cores with other work, at a load average near 13 for the
+first and near 7 for most of the second, so the saving below is larger
+than the 7 to 9.5% that single runs on a quiet machine showed, and a
+single figure carries some tens of percent.
+
+.. list-table:: Analysis time with a 200 ps and a 400 ps ceiling
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - 200 ps
+     - 400 ps
+   * - model bench, of it the transistor record
+     - tt, 1.20 V, 27 C
+     - 760 s, 689 s
+     - 579 s, 520 s
+   * -
+     - ss, 1.08 V, -40 C
+     - 758 s, 685 s
+     - 593 s, 533 s
+   * -
+     - ff, 1.32 V, 105 C
+     - 746 s, 670 s
+     - 573 s, 515 s
+   * -
+     - ss, 1.08 V, 105 C, poly bcs
+     - 655 s, 588 s
+     - 545 s, 488 s
+   * -
+     - sf, 1.08 V, -40 C, bcs
+     - 716 s, 646 s
+     - 600 s, 532 s
+   * - offset, nominal
+     - each of the five
+     - 29 to 32 s
+     - 24 to 26 s
+   * - offset, 16 samples
+     - tt, 1.20 V, 27 C
+     - 519 s
+     - 492 s
+   * -
+     - ss, 1.08 V, -40 C
+     - 529 s
+     - 425 s
+   * -
+     - ff, 1.32 V, 105 C
+     - 484 s
+     - 401 s
+   * - spectrum, 1041 cycles
+     - tt, 1.20 V, 27 C
+     - 1124 s
+     - 992 s
+   * - all of the above
+     -
+     - 107.4 min
+     - 88.7 min
+
+sdm2's decks (modulator2.sp, spectrum2.sp and the model bench's
+offset1.sp) keep the 200 ps ceiling, because no such record was made for
+its model2 figures.
