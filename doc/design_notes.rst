@@ -1908,3 +1908,27 @@ single figure carries some tens of percent.
 sdm2's decks (modulator2.sp, spectrum2.sp and the model bench's
 offset1.sp) keep the 200 ps ceiling, because no such record was made for
 its model2 figures.
+
+Run Q also ran without the modulator bench, whose five records the model
+bench repeats, and with the sampling fault held to the model agreement at
+typical (note 7.9). It took 112.7 CPU-minutes of analysis time in 173
+ngspice runs, split as the table gives. The short benches did not change
+and took 14.1 against run O's 11.6, so the load of the machine added
+about a fifth to every figure of run Q. The fault failed its row with
+2.35% FS.
+
+.. list-table:: Analysis time of sdm in run Q
+   :header-rows: 1
+
+   * - Bench
+     - CPU-min
+   * - model
+     - 48.1
+   * - offset
+     - 24.1
+   * - spectrum
+     - 16.5
+   * - integrator_step, clock_gen, comparator, ota_ac, switch_ron
+     - 14.1
+   * - faults (the model bench at typical, one clock run)
+     - 9.9

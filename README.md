@@ -112,7 +112,8 @@ replica node (phase margin of the extracted core, 49.1 deg at ff, 1.32 V,
 -40 C), the clock NOR held off by p2 in place of p2d (the non-overlap at
 typical in `signoff/sdm.toml`, 77.7 ps), the input switch S1 and the gate boost of
 the right-plate switch S3 on swapped phases (the nominal offset at typical,
--27.9 mV), and C3 of sdm2's second integrator on swapped phases
+-27.9 mV; since run Q the fault is held to the model agreement at typical,
+which it misses with 2.35% FS), and C3 of sdm2's second integrator on swapped phases
 (its step at typical, -4.7 mV against -180 to -220 mV). The datasheet (doc/datasheet.rst) has
 the other figures.
 
