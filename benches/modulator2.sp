@@ -38,8 +38,8 @@ CDO    dout   0      20f
 .save v(xdut.vint1) v(xdut.p1) v(dout) v(xdut.vint2) v(vsup) i(vsup) v(vrp_s) i(vrp)
 + v(vrn_s) i(vrn) v(vcm_s) i(vcm)
 * The step is held under 50 ps only around the strobe (strobe_step.inc), and
-* the ceiling is 200 ps elsewhere.
-.tran 100p {t0 + (counted + 42)*period + 1n} 0 200p uic
+* the ceiling is 400 ps elsewhere.
+.tran 100p {t0 + (counted + 42)*period + 1n} 0 400p uic
 
 .control
 set num_threads=1

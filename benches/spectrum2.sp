@@ -39,7 +39,7 @@ CDO    dout   0      20f
 
 .save v(xdut.vint1) v(xdut.p1) v(dout) v(xdut.vint2) v(vsup) i(vsup) v(vrp_s) i(vrp)
 + v(vrn_s) i(vrn) v(vcm_s) i(vcm)
-.tran 100p {t0 + (counted + 42)*period + 1n} 0 200p uic
+.tran 100p {t0 + (counted + 42)*period + 1n} 0 400p uic
 
 .control
 set num_threads=1

@@ -43,7 +43,7 @@ XCDV3  vdd    0      cap_cmim w=18u l=18u
 XCDV4  vdd    0      cap_cmim w=18u l=18u
 
 .save v(vint1) v(p1) v(q)
-.tran 100p {tend} 0 200p uic
+.tran 100p {tend} 0 400p uic
 
 .control
 set num_threads=1
