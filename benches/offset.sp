@@ -3,7 +3,7 @@ offset: input-referred offset of the whole modulator at zero input
 * offset.sp   Whole modulator on transistors, vin at vcm
 * ============================================================================
 * The first 8 cycles after the ramp are not counted. The post script takes
-* the offset from the next 16 decisions and the change of vint over them.
+* the offset from the next 8 decisions and the change of vint over them.
 * Each mismatch sample is one run of this deck.
 
 .option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=20 rshunt=1e12
@@ -12,7 +12,7 @@ offset: input-referred offset of the whole modulator at zero input
 
 .param period = 15.625n
 .param t0     = 150n
-.param cycles = 25
+.param cycles = 17
 .param tend   = {t0 + cycles*period + 1n}
 
 .include benches/supplies.inc

@@ -287,15 +287,18 @@ The slowest integrator step and the offset samples are shown below.
 
 The OTA is a cascoded NMOS pair (M1, M2 with M1C, M2C) into a PMOS mirror
 (M3, M4), followed by the PMOS common-source stage M6 with the current
-source M7. Cc (0.39 pF, cap_cmim) closes the Miller loop from out to X
-through M8, an NMOS in triode. The diode Mb takes the 10 uA bench current
+source M7. Cc (0.36 pF, cap_cmim) closes the Miller loop from out to X
+through M8, an NMOS in triode. The pair is small (26.4/0.3 um on eight
+fingers), because its gate is most of what the summing node carries beyond
+C1 and Cf, and the integrator's feedback factor sets its settling. The diode Mb takes the 10 uA bench current
 on two 4/0.9 um fingers, and the tail M5 (30 fingers, about 140 uA at
 typical) and the replica M9 (7 fingers) mirror it, so every ratio is a
 finger count. That finger runs at a quarter of the current density of the
 4/1.8 um finger of M7, which keeps the tail saturated at ss, 1.08 V,
-105 C. M9's gate is taken from the ibias line through R9 (50 kohm), so
-that the tail's swing, which reaches the ibias line through the Cgd of
-M5, does not move node A and with it vcmi.
+105 C. M9's gate is taken from the ibias line through R9 (50 kohm) and
+holds CG9 (0.3 pF), so that the tail's swing, which reaches the ibias line
+through the Cgd of M5, does not move node A and with it vcmi, and the
+bias noise that node A carries to vcmi ends near 5 MHz.
 
 The gate of M8 comes from one diode chain. M11 copies M6 at its current
 density, so its drain A sits at the level of X. The NMOS diode M10 stands on
@@ -343,10 +346,13 @@ the PMOS mirror in ABBA order, M8 beside M10 in one orientation and M11
 beside M6. The NMOS mirror takes two rows, the lowest with Mb, M5 and M9 on
 the 4/0.9 um finger and the next with MB7 and M7 on the 4/1.8 um finger. M9
 stands at the right end of its row beside the two segments of the gate
-filter R9, so that no out wire runs along its gate. The cell is 137.3 by
-66.2 um and passes the kit's DRC and LVS against cells/ota.spice. Magic's
-extraction of this drawing gives 421.6 fF of wiring capacitance, and at most
-0.03 fF from out or g7 to g9. The parallel fingers of each device are merged
+filter R9, so that no out wire runs along its gate, and CG9 stands beside
+CD1. The inverting input's trunk stands beside the pair row, and its gate
+track lies next to the vss track, not inp's, so inn carries 7.7 fF of
+wiring. The summing node of a drawn branch is to reach that trunk. The cell
+is 157.8 by 69.3 um and passes the kit's DRC and LVS against
+cells/ota.spice. Magic's extraction of this drawing gives 416.0 fF of
+wiring capacitance, and at most 0.03 fF from out or g7 to g9. The parallel fingers of each device are merged
 into one instance of multiplicity m named after the schematic device
 (`make pex`), which every bench of the modulator then simulates. The
 project's own check of LU.b and of the wide-metal spacing rules finds no

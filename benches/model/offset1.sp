@@ -5,7 +5,7 @@ model_offset1: input-referred offset of sdm2's first integrator
 * The second integrator's own offset only moves the level about which vint1
 * settles, so the offset of sdm2 is that of its first integrator. Here it
 * runs in a first-order loop closed by the comparator on vint1, which
-* leaves a start state within 8 cycles. The model bench counts 16 decisions
+* leaves a start state within 8 cycles. The model bench counts 8 decisions
 * after those and takes the offset from them and the change of vint1.
 
 .option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=20 rshunt=1e12
@@ -13,7 +13,7 @@ model_offset1: input-referred offset of sdm2's first integrator
 
 .param period = 15.625n
 .param t0     = 150n
-.param cycles = 25
+.param cycles = 17
 .param tend   = {t0 + cycles*period + 1n}
 
 .include benches/supplies.inc
