@@ -38,7 +38,8 @@ Rclk   clk_s  clk    50
 * ----------------------------------------------------------------------------
 * Input
 * ----------------------------------------------------------------------------
-* vin moves while S1 is open, and equals vrefp or vrefn exactly at DC.
+* vin moves while S1 is open, but for cycles 6 and 7, and equals vrefp or
+* vrefn exactly at DC in the measured steps.
 * Idle vint lies anywhere within 0.15 V of vcm, and steps of 0.15 and 0.3 V
 * keep it on that lattice, so a fixed input can leave vint within a
 * millivolt of the comparator's threshold before the measured steps. Cycles

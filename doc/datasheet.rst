@@ -121,16 +121,15 @@ the temperature range at each corner.
 ==========
 
 The table gives the worst figure of each row over the corners and
-temperatures that the row names. Every figure comes from run O, one whole
-run of `.ci/run` on a clean clone of commit 0b3661b, and says whether it is
+temperatures that the row names. Every figure comes from run S, one whole
+run of `.ci/run` on a clean clone of commit 5bc9c77, and says whether it is
 a transistor figure with the extracted OTA core or a model figure with the
 parameters that the model bench made at the same corner in that run.
-Against run M, the last run before the second-order loop, the first-order
-circuit is the same, but its boosted switch and DAC switches became cells
-of their own, which reorders the devices and so the mismatch draws: the
-offset sigma moved from 1.89 to 1.91 mV and the transistor SNDR from 49.32
-to 49.35 dB, and every other transistor figure is equal. The model figures
-moved with the sampled-noise estimate of section 9.
+Against run O the amplifier was redesigned for settling margin (design
+notes section 8), the held step bench places its start state from q, the
+long decks take a step ceiling of 400 ps away from the strobe, the offset
+record counts 8 decisions in place of 16, and the noise deck holds the
+closed right-plate switch's gate at its boosted level (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -142,98 +141,98 @@ moved with the sampled-noise estimate of section 9.
      - Source
    * - OTA DC gain into 0.4 pF
      - 55 dB min
-     - 55.5 dB
-     - ss, 1.08 V, -40 C corner at 105 C
+     - 56.6 dB
+     - sf, 1.08 V, -40 C, bcs corner at 105 C
      - extracted, ota_ac
    * - OTA DC gain at vcm - 0.3 V and vcm + 0.3 V
      - 45 dB min
-     - 49.1 dB
+     - 51.6 dB
      - ss, 1.08 V, -40 C corner at 105 C
      - extracted, ota_ac
    * - OTA unity-gain frequency into 0.4 pF
      - 200 MHz min
-     - 341 MHz
+     - 360 MHz
      - ss, 1.08 V, 105 C, poly bcs
      - extracted, ota_ac
    * - OTA phase margin into 0.4 pF
      - 60 deg min
-     - 61.3 deg
+     - 63.6 deg
      - sf, 1.08 V, -40 C, bcs
      - extracted, ota_ac
    * - OTA phase margin, bench current 9 and 11 uA
      - 60 deg min
-     - 60.2 deg
+     - 62.6 deg
      - sf, 1.08 V, -40 C, bcs at 11 uA
      - extracted, ota_ac
    * - Tail Vds5 - Vdsat5
      - 0 min
-     - 5.5 mV
+     - 8.4 mV
      - ss, 1.08 V, 105 C, poly bcs
      - extracted, ota_ac
    * - Zero over output pole
      - 0.7 to 1.43
-     - 0.73 to 1.69, missed
-     - ff, 1.32 V at -40 C
+     - 0.69 to 1.46, missed
+     - ff, 1.32 V at -40 C (1.46)
      - extracted, ota_ac
    * - Integrator settling to 1%
      - 7 ns max
-     - 6.85 ns
+     - 5.64 ns
      - ss, 1.08 V, 105 C, poly bcs
      - extracted OTA, integrator_step
    * - Integrator settling, bench current 9 and 11 uA
      - 7 ns max
-     - 7.05 ns, missed
+     - 5.99 ns
      - ss, 1.08 V, 105 C, poly bcs at 9 uA
      - extracted OTA, integrator_step
    * - Integrator settling, clock duty 45 and 55%
      - 7 ns max
-     - 6.87 ns
+     - 5.64 ns
      - ss, 1.08 V, 105 C, poly bcs
      - extracted OTA, integrator_step
    * - S3 and S4 on-resistance at vcmi
      - 2 kohm max
-     - 0.40 kohm
+     - 0.55 kohm
      - sf, 1.08 V, -40 C, bcs
      - extracted OTA, switch_ron
    * - Input offset sigma, 16 samples a corner
      - 5 mV max
-     - 1.89 mV
+     - 3.00 mV
      - ff, 1.32 V, 105 C
      - extracted OTA, offset
    * - Nominal input offset
      - +-15 mV
-     - -2.23 mV
-     - tt, 1.20 V, 27 C
-     - extracted OTA, offset
+     - -3.23 mV
+     - ff, 1.32 V, 105 C
+     - extracted OTA, model bench's zero-input run
    * - Power at the typical corner
      - 1.5 mW max
-     - 1.23 mW
+     - 1.28 mW
      - tt, 1.20 V, 27 C
      - extracted OTA, spectrum
    * - SNDR, -6 dBFS, transistors, 1024 cycles
      - 42 dB min
-     - 49.3 dB
+     - 50.0 dB
      - tt, 1.20 V, 27 C
      - extracted OTA, spectrum, fitted noise shape
    * - Ones density at +FS/4, 512 cycles
      - 0.600 to 0.650
-     - 0.621 to 0.623
-     - tt, 1.20 V, 27 C and ss, 1.08 V, -40 C
-     - extracted OTA, modulator
+     - 0.619 to 0.623
+     - tt, 1.20 V, 27 C (0.619)
+     - extracted OTA, model bench
    * - SNDR, -6 dBFS, 8192 cycles
      - 42 dB min
-     - 46.9 dB
-     - ss, 1.08 V, 105 C, poly bcs
+     - 45.6 dB
+     - ss, 1.08 V, -40 C
      - model
    * - SNR, -3 dBFS (stretch)
      - 50 dB min
-     - 51.2 dB
-     - sf, 1.08 V, -40 C, bcs
+     - 51.7 dB
+     - ff, 1.32 V, 105 C
      - model
    * - Model against transistors at +FS/4
      - 1% FS max
-     - 0.19% FS
-     - ff, 1.32 V, 105 C
+     - 0.15% FS
+     - tt, 1.20 V, 27 C
      - model and extracted OTA, model bench
 
 The rows that miss stand in signoff/pending with their figures and reasons,
@@ -243,33 +242,33 @@ the counted cycles.
 
 The transistor SNDR is the signal over the in-band integral of the first-
 order noise shape fitted to the bins from the band edge to fs/8, with the
-raw figure of the in-band bins beside it (44.0 dB in run O, whose in-band
-bins read 3.6 dB over the fitted shape, against a bound of 12 dB). The run
+raw figure of the in-band bins beside it (48.6 dB in run S, whose in-band
+bins read 0.4 dB under the fitted shape, against a bound of 12 dB over it). The run
 also fails when no lossless first-order loop with a DC and a tone input
 gives the same decisions with a margin of -0.04 of a feedback step or more,
 which catches a leaky integrator that the in-band bins do not show. The
-transistor record of run O reads +0.0016. The plot below compares the
+transistor record of run S reads +0.0035. The plot below compares the
 transistor record with the model's at the same corner. Its levels are power
 per bin, so the model's longer record reads 9 dB lower in its noise.
 
 .. image:: spectrum.png
    :width: 80%
 
-A record twice as long, 2048 counted cycles with the same tone in bin 10,
-was run once at the typical corner by `make long-spectrum` (doc/long_spectrum.md,
-extracted OTA core, on the sources of commit c00611c, before the redesign of
-the amplifier and the right-plate switches, and not repeated since): 48.9 dB from the
-fitted shape and 47.6 dB from its 16 in-band bins, 1.3 dB under the fit.
-It took 3419 s of analysis time, which is why CI runs the 1024-cycle record.
+A record twice as long, 2048 counted cycles with the tone in bin 10, was
+run once at the typical corner by `make long-spectrum` (doc/long_spectrum.md,
+extracted OTA core, on a clean clone of commit fac87d7, whose circuits and
+spectrum deck equal those of run S): 49.4 dB from the fitted shape and
+46.7 dB from its 16 in-band bins, 2.0 dB over the fit, at 1.28 mW. It took
+2118 s of analysis time, which is why CI runs the 1024-cycle record.
 
 The model's SNDR moves with its start state and noise seed. At the typical
 corner it reads 46.5 to 50.0 dB (median 48.3 dB) over seven start states of
 vint and five seeds, and it is plotted against the input level below, from
 `make model-sweeps` with the parameters that the model bench made at that
-corner in a `signoff sim` run on a clean clone of commit 79dd17b, whose
-first-order circuits, benches and model equal those of run O
-(doc/model_sweeps_tt_1p20V_27C.md). Before the sampled-noise estimate the
-same sweep read 44.7 to 49.0 dB (median 46.9 dB).
+corner in a `signoff sim` run on a clean clone of commit 79dd17b, before
+the redesign of the amplifier (doc/model_sweeps_tt_1p20V_27C.md), and not
+rerun since. Before the sampled-noise estimate the same sweep read 44.7 to
+49.0 dB (median 46.9 dB).
 
 .. image:: sndr_level.png
    :width: 70%
@@ -326,9 +325,9 @@ plain NMOS nor a PMOS conducts well at ss, 1.08 V, -40 C. Each is a single
 4/0.13 um NMOS whose gate is boosted. A capacitor Cb of 4.6 um square is
 charged to vdd while the switch's phase is low and is lifted by the phase,
 and a PMOS pass device hands the boosted node to the gate. The gate reaches
-1.47 to 1.75 V over the corners (integrator_step records on the schematic),
-so Vgs is 0.93 to 1.26 V, and S3 and S4 read 0.17 to 0.40 kohm (switch
-bench, extracted OTA core, run O). A small delay chain orders the boost's edges from the switch's own
+1.47 to 1.75 V over the corners (integrator_step records on the schematic,
+before the redesign of the amplifier raised vcmi by about 60 mV), and S3
+and S4 read 0.19 to 0.55 kohm (switch bench, extracted OTA core, run S). A small delay chain orders the boost's edges from the switch's own
 phase, so that every gate oxide stays within the supply in steady state
 (1.36 V at most, for tens of picoseconds at each edge at ff, 1.32 V), and
 the wells of the boosted PMOS follow the higher of vdd and the boosted
@@ -409,11 +408,10 @@ equivalent ones densities, which removes the start and end states. The
 model's SNDR is taken from 8192 cycles with a coherent -6 dBFS tone in bin
 19 (148.4 kHz) and a periodic Hann window, so the band holds 64 bins.
 
-The parameters that the model bench printed at the five corners of run O,
+The parameters that the model bench printed at the five corners of run S,
 with the model's figures from them, are copied below. k is the
 charge-transfer gain, A the OTA's gain at mid-rail, and the offset the
-systematic input offset of the zero-input run. Against run L only the
-noise and the figures that follow from it moved (section 9).
+systematic input offset of the zero-input run.
 
 .. list-table::
    :header-rows: 1
@@ -429,60 +427,60 @@ noise and the figures that follow from it moved (section 9).
      - SNDR (dB)
      - SNR (dB)
    * - tt_1p20V_27C
-     - 0.498
-     - 59.0
-     - 1.37
-     - 451
-     - -2.23
-     - 801
-     - 0.131
-     - 48.9
-     - 52.7
+     - 0.499
+     - 59.5
+     - 1.30
+     - 507
+     - -3.18
+     - 616
+     - 0.150
+     - 49.3
+     - 55.3
    * - ss_1p08V_m40C
-     - 0.498
-     - 59.6
-     - 1.41
-     - 325
-     - -1.54
-     - 279
-     - 0.106
-     - 48.1
-     - 52.5
+     - 0.499
+     - 60.2
+     - 1.37
+     - 358
+     - -1.40
+     - 494
+     - 0.070
+     - 45.6
+     - 54.6
    * - ff_1p32V_105C
      - 0.500
-     - 57.5
-     - 1.28
-     - 424
-     - -2.09
-     - 945
-     - 0.188
-     - 48.4
-     - 54.0
+     - 58.0
+     - 1.22
+     - 513
+     - -3.23
+     - 737
+     - 0.137
+     - 49.1
+     - 51.7
    * - ss_1p08V_105C_poly_bcs
-     - 0.497
-     - 56.2
-     - 1.46
-     - 274
-     - -1.54
-     - 750
-     - 0.075
-     - 46.9
-     - 52.3
+     - 0.498
+     - 57.1
+     - 1.12
+     - 345
+     - -2.35
+     - 632
+     - 0.125
+     - 47.6
+     - 53.8
    * - sf_1p08V_m40C_bcs
      - 0.499
-     - 59.4
-     - 1.32
-     - 415
-     - -1.30
-     - 324
-     - 0.028
-     - 48.4
-     - 51.2
+     - 59.7
+     - 1.22
+     - 427
+     - -0.95
+     - 537
+     - 0.035
+     - 48.5
+     - 52.1
 
 M6 leaves saturation first when hot at low supply, so the model was also
 run once at slow and at fast transistors at 1.08 V and 105 C with typical
 passives (`make model-hot` on a clean clone of commit f136fa8, which
-writes doc/model_hot.md; its first-order circuits, benches and model equal
+writes doc/model_hot.md, before the redesign of the amplifier; its first-order circuits, benches and model equal
 those of run O but for a damping resistor in the noise deck's servo, which
 moved no noise figure by more than 0.01% in a check at tt; its runs
 simulate the extracted OTA core, although signoff's table reads "on the
@@ -516,11 +514,9 @@ With the input switch S1 on the early phase and the right-plate switch S3
 on the delayed one (a planted fault of signoff/sdm.toml), the input
 switch's channel charge stays on C1. The model takes in the zero-input
 offset that this leaves, but not the input-dependent part of the charge,
-so the agreement row saw the slip as 2.35% FS in run L and again on the
-circuit of run O (a `signoff sim` of the model bench at tt, 1.20 V, 27 C,
-extracted OTA). The fault is held to the agreement at typical alone. The
-same slip moves the nominal offset there to -27.9 mV, outside the
-+-15 mV window.
+so the agreement row saw the slip as 2.36% FS in run S. The fault is held
+to the agreement at typical alone. The same slip moves the nominal offset
+there to -27.7 mV, outside the +-15 mV window.
 
 9. Noise estimate
 =================
@@ -639,12 +635,72 @@ with the largest figure at ff, 1.32 V, 105 C. There it now reads 0.84 mV
 model's SNDR reads 48.6 dB (`signoff sim signoff/sdm.toml model` on commit
 bc97bc2, extracted OTA core).
 
-At the cold corners the deck's DC operating point leaves the boosted gates
-of S3 and S4 unboosted (0.88 V at ss, 1.08 V, -40 C, against vcmi at
-0.59 V), so both switches sit in subthreshold, and the estimate there
-holds little of the OTA's noise and reads low (design notes 7.7). The
-results tables of sections 5 and 11.3 hold the figures of run O, made
-before the pairing.
+In those runs the deck's DC operating point left the boosted gates of S3
+and S4 unboosted at the cold corners (0.88 V at ss, 1.08 V, -40 C, against
+vcmi at 0.59 V), so both switches sat in subthreshold, and the estimate
+there held little of the OTA's noise and read low (design notes 7.7). The
+deck now holds the closed switch's gate at vdd + 0.4 V, the level that its
+boost reaches in a running cycle, as the loop-gain bench of sdm2 does. With
+that and the redesigned amplifier (design notes section 8), the estimate
+of the first-order loop in run S reads as the table gives, in uV a sample
+(model bench, extracted OTA core). The totals add the sample, integrating,
+common and flicker parts in power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - kT/C of C1
+     - sample
+     - integrating
+     - common
+     - flicker
+     - total
+     - unpaired
+   * - tt_1p20V_27C
+     - 204
+     - 199
+     - 251
+     - 460
+     - 256
+     - 616
+     - 697
+   * - ss_1p08V_m40C
+     - 179
+     - 160
+     - 206
+     - 356
+     - 222
+     - 494
+     - 563
+   * - ff_1p32V_105C
+     - 228
+     - 242
+     - 300
+     - 554
+     - 298
+     - 737
+     - 820
+   * - ss_1p08V_105C_poly_bcs
+     - 228
+     - 215
+     - 273
+     - 416
+     - 325
+     - 632
+     - 690
+   * - sf_1p08V_m40C_bcs
+     - 179
+     - 183
+     - 227
+     - 398
+     - 214
+     - 537
+     - 601
+
+The cold corners now carry the OTA's noise like the others. At ff,
+1.32 V, 105 C the common part fell from 0.68 mV on commit bc97bc2 to
+0.55 mV, because CG9 filters the bias noise that node A carries to vcmi.
 
 The estimate of run L integrated the noise at vint in phase 2 from 1 kHz
 and referred it to the input by k. That counted the pile-up on Cf, and the
@@ -673,15 +729,15 @@ to 1.32 V as follows.
   budget needs at 1.08 V.
 - Input common mode. An NMOS pair at mid-rail leaves its tail under 0.1 V
   at ss, 1.08 V, -40 C, so the OTA's input common mode vcmi is made on chip
-  from a replica of the pair, about 0.55 V at typical, chosen for the tail's
-  headroom at 1.08 V and -40 C. The comparator keeps mid-rail as its
+  from a replica of the pair, 0.62 V at typical (ota_ac, run S), chosen
+  for the tail's headroom at 1.08 V. The comparator keeps mid-rail as its
   threshold.
 - Bias chain. The published bias divides the supply with a chain of diodes
   (Section II). With one supply that may move by 10% the bias would move
   with it, so the chain is fed by a 10 uA current into the diode Mb, and
   every current of the OTA is a finger count of that diode.
-- Power. The modulator draws 1.23 mW at tt, 1.20 V, 27 C (spectrum
-  bench, run O), with the OTA at about 0.98 mA of supply current, against
+- Power. The modulator draws 1.28 mW at tt, 1.20 V, 27 C (spectrum
+  bench, run S), with the OTA at 1.01 mA of supply current, against
   the 1.5 mW of the published OTA alone at +-1.8 V (Table II).
 
 11. Second-order loop sdm2
@@ -786,7 +842,7 @@ The top cell sdm2 has sdm's pins with a second bias input.
 The specification names no rows for the second-order loop, so the rows of
 signoff/sdm2.toml are the design's own, at sdm's five corners. The table
 gives the worst figure of each over the corners and temperatures that the
-row names, from run O (section 5). Transistor figures simulate both OTAs
+row names, from run S (section 5). Transistor figures simulate both OTAs
 from the extracted core and the other blocks from their schematics.
 
 .. list-table::
@@ -799,23 +855,23 @@ from the extracted core and the other blocks from their schematics.
      - Source
    * - Phase margin of the first OTA in its own loop, both phases
      - 60 deg min
-     - 77.4 deg
-     - ff, 1.32 V at -40 C, phase 1
+     - 79.1 deg
+     - ff, 1.32 V at -40 C
      - extracted OTAs, loops2
    * - Phase margin of the second OTA in its own loop, both phases
      - 60 deg min
-     - 80.6 deg
-     - ff, 1.32 V at -40 C, phase 1
+     - 81.8 deg
+     - ff, 1.32 V at -40 C
      - extracted OTAs, loops2
    * - First integrator's step of 0.15 V to 1%
      - 7 ns max
-     - 4.84 ns
+     - 4.70 ns
      - ss, 1.08 V, 105 C, poly bcs
      - extracted OTAs, steps2
    * - Second integrator's step of 0.2 V to 1%
      - 7 ns max
-     - 6.66 ns
-     - ss, 1.08 V, 105 C, poly bcs
+     - 6.30 ns
+     - ss, 1.08 V, -40 C corner at 105 C
      - extracted OTAs, steps2
    * - Second integrator's step, ideally -0.2 V
      - -220 to -180 mV
@@ -825,36 +881,36 @@ from the extracted core and the other blocks from their schematics.
    * - Non-overlap of the second clock generator
      - 150 to 400 ps
      - 164 to 375 ps
-     - ff, 1.32 V, 105 C and ss, 1.08 V, -40 C
+     - ff, 1.32 V, 105 C
      - schematic clock_gen bench with the second branch's loads
    * - Ones density at +FS/4, 128 counted cycles (512 at typical)
      - 0.600 to 0.650
      - 0.617 to 0.625
-     - ss, 1.08 V, -40 C (0.617)
+     - ff, 1.32 V, 105 C and ss, 1.08 V, 105 C, poly bcs (0.617)
      - extracted OTAs, model bench
    * - Model against transistors at +FS/4, 512 cycles
      - 1% FS max
-     - 0.057% FS
+     - 0.072% FS
      - tt, 1.20 V, 27 C
      - model and extracted OTAs, model bench
    * - SNDR, -6 dBFS, 8192 cycles
      - 60 dB min
-     - 59.7 dB, missed
+     - 60.7 dB
      - ff, 1.32 V, 105 C
      - model
    * - SNR, -3 dBFS (stretch)
      - 60 dB min
-     - 62.3 dB
-     - ff, 1.32 V, 105 C
+     - 64.3 dB
+     - ss, 1.08 V, -40 C
      - model
    * - Return after overload
      - 64 cycles max
-     - 12 cycles
-     - sf, 1.08 V, -40 C, bcs
+     - 13 cycles
+     - tt, 1.20 V, 27 C
      - model
    * - Power at +FS/4
      - 3.0 mW max
-     - 2.64 mW
+     - 2.74 mW
      - tt, 1.20 V, 27 C
      - extracted OTAs, model bench
 
@@ -876,61 +932,59 @@ ones density of the counted cycles.
      - power (mW)
    * - tt_1p20V_27C
      - 512
-     - 0.623
-     - -1.36
-     - 809
-     - 0.057
-     - 61.6
-     - 63.4
-     - 2.64
+     - 0.619
+     - -2.05
+     - 638
+     - 0.072
+     - 62.7
+     - 65.2
+     - 2.74
    * - ss_1p08V_m40C
      - 128
-     - 0.617
-     - -1.41
-     - 279
-     - 0.094
-     - 68.3
-     - 69.2
-     - 1.91
+     - 0.625
+     - -1.25
+     - 510
+     - 0.087
+     - 65.0
+     - 64.3
+     - 1.96
    * - ff_1p32V_105C
      - 128
-     - 0.625
-     - -1.04
-     - 963
-     - 0.038
-     - 59.7
-     - 62.3
-     - 3.48
+     - 0.617
+     - -1.74
+     - 766
+     - 0.065
+     - 60.7
+     - 64.4
+     - 3.65
    * - ss_1p08V_105C_poly_bcs
      - 128
-     - 0.625
-     - -0.91
-     - 758
-     - 0.033
-     - 61.6
-     - 63.8
-     - 2.11
+     - 0.617
+     - -1.43
+     - 656
+     - 0.046
+     - 62.7
+     - 64.7
+     - 2.18
    * - sf_1p08V_m40C_bcs
      - 128
      - 0.625
-     - -1.09
-     - 324
-     - 0.083
-     - 66.4
-     - 66.5
-     - 2.13
+     - -0.90
+     - 557
+     - 0.053
+     - 63.6
+     - 66.8
+     - 2.21
 
 The agreement at the corners other than typical is taken over 128 cycles
-and is printed but not held to a row. The model's SNDR misses the design's
-own 60 dB at ff, 1.32 V, 105 C, where the bias noise of the first OTA's vcmi
-sets the noise of a sample (design notes 7.7), and the row stands in
-signoff/pending. Each figure is one seed and one start state; at the typical
-corner 35 of them read 58.3 to 61.4 dB (median 59.5 dB, section 11.4), so
-the loop sits at the 60 dB row at the hot and typical corners alike. At the cold corners, where the noise is near kT/C and the
-flicker part, the loop reads 66 to 68 dB. The planted fault of
-signoff/sdm2.toml, C3 on swapped phases, puts the DAC charge into the second
-integrator with the wrong sign, and its step reads -4.7 mV against -180 to
--220 mV in run O.
+and is printed but not held to a row. The model's SNDR meets the design's
+own 60 dB at every corner with the pairing of section 9 and CG9 on M9's
+gate, by 0.7 dB at ff, 1.32 V, 105 C. Each figure is one seed and one
+start state, and 35 of them spread over 2 to 3 dB (design notes 7.7), so
+the row holds at the bench's seed with little room at the hot corner. The
+planted fault of signoff/sdm2.toml, C3 on swapped phases, puts the DAC
+charge into the second integrator with the wrong sign, and its step reads
+-3.2 mV against -180 to -220 mV in run S.
 
 11.4 Model
 ----------
@@ -947,11 +1001,12 @@ of the first integrator in a first-order loop. It starts the model from
 vint1, vint2 and the last decision of the transistors at the first counted
 strobe. After 64 cycles at +FS or -FS DC with the corner's offset, or a
 full-scale sine, the model's integrators return within 0.3 V of their
-centres within 5 to 12 cycles over the corners of run O.
+centres within 5 to 13 cycles over the corners of run S.
 
 The model spectra of both loops at the typical corner, each with its own
-parameters of run O, are plotted below with their SNDR against the input
-level. The second order's sweep runs `python3 -m flaxsig.model_sweeps` (the
+parameters of run S, are plotted below, with their SNDR against the input
+level from sweeps made before the redesign of the amplifier and not rerun.
+The second order's sweep runs `python3 -m flaxsig.model_sweeps` (the
 second step of `make model2-sweeps`) on the parameters of run O
 (doc/model2_sweeps_tt_1p20V_27C.md), and reads 58.3 to 61.4 dB (median 59.5 dB) over seven start
 states of y2 and five seeds at -6 dBFS, and 60.4 to 61.6 dB over tones from

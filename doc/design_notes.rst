@@ -1839,6 +1839,64 @@ figure will be longer.
      - 2
      - model2 at three corners, eight step runs, the fault
 
+Run S (`.ci/run` on a clean clone of commit 5bc9c77 with an empty HOME,
+nothing else on the machine) took 51 minutes on 8 cores and 153.5
+CPU-minutes of analysis time in 259 ngspice runs: 0.8 for ota, 100.4 for
+sdm and 52.4 for sdm2. The table gives each bench's share against run O.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Bench
+     - Run O
+     - Run S
+     - Change
+   * - sdm model
+     - 48.5
+     - 47.5
+     - 400 ps ceiling, redesigned amplifier
+   * - sdm modulator
+     - 42.5
+     - none
+     - dropped, the model bench gives its density
+   * - sdm offset
+     - 22.5
+     - 14.2
+     - 8 counted decisions, no nominal runs
+   * - sdm spectrum
+     - 17.2
+     - 16.6
+     - 400 ps ceiling
+   * - sdm short benches
+     - 11.6
+     - 12.4
+     - clock_gen alone 4.4, at a 10 ps step
+   * - sdm faults
+     - 0.6
+     - 9.7
+     - the sampling fault reruns the model bench
+   * - sdm2 model2
+     - 43.9
+     - 44.7
+     - 400 ps ceiling, redesigned amplifier
+   * - sdm2 steps2, loops2, clock_gen and the fault
+     - 7.7
+     - 7.7
+     -
+   * - ota
+     - 0.6
+     - 0.8
+     -
+
+The whole misses the 150 CPU-minutes that two cores give in 120 minutes
+with room, by 3.5, and stands in signoff/pending. The model benches of
+both loops are 92 of the 153.5, and their transistor records, which rows
+at every corner need, most of that. The clock generator's bench, which
+runs 240 ns at a 10 ps step, and the model bench's 16 discarded cycles
+(the offset deck discards 8) are the next savings, and were not taken
+because each moves locked figures and needs its own record.
+
 7.9 Faults
 ----------
 
@@ -2106,6 +2164,79 @@ about a fifth to every figure of run Q. The fault failed its row with
    * - faults (the model bench at typical, one clock run)
      - 9.9
 
+With the redesigned amplifier of section 8, a `signoff run
+signoff/sdm.toml -j 3` on commit fac87d7 took 110 CPU-minutes, so the
+whole came to about 163 with sdm2 against 150. Two more cuts were taken. The offset record counts 8 decisions after
+its 8 discarded cycles, in place of 16, so the deck runs 17 cycles in
+place of 25. Over the 48 mismatch samples of that run, the first 8
+decisions of each record read within 0.27 mV of its 16 (0.10 mV rms), and
+the sigma at the three corners moved from 2.747, 2.715 and 2.987 mV to
+2.773, 2.718 and 2.996 mV. The equivalent input takes the change of vint
+over the counted cycles, so a lossless loop gives the same figure from any
+number of decisions, and the leak of a 56 dB amplifier moves it by a
+fraction of a millivolt. sdm2's model bench counts its first integrator's
+offset over 8 decisions in the same way. The nominal offset row reads the
+model bench's zero-input run, which is the same nominal run of the same
+deck, so the offset bench runs its 48 samples alone. sdm2's long decks
+(modulator2.sp, spectrum2.sp and offset1.sp) take the 400 ps ceiling too.
+Their figures with 200 ps come from `signoff run signoff/sdm2.toml -j 4`
+on commit fac87d7 and with 400 ps from run S, whose offset1 deck also
+counts 8 decisions in place of 16. The table gives the model bench's
+figures at each corner, 200 ps before 400 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - density
+     - equivalent density
+     - agreement (% FS)
+     - offset (mV)
+     - SNDR (dB)
+     - transistor record (s)
+   * - tt_1p20V_27C
+     - 0.6211 / 0.6191
+     - 0.62116 / 0.62116
+     - 0.071 / 0.072
+     - -2.05 / -2.05
+     - 63.1 / 62.7
+     - 1134 / 1077
+   * - ss_1p08V_m40C
+     - 0.6250 / 0.6250
+     - 0.62249 / 0.62246
+     - 0.097 / 0.087
+     - -1.20 / -1.25
+     - 64.9 / 65.0
+     - 380 / 319
+   * - ff_1p32V_105C
+     - 0.6172 / 0.6172
+     - 0.62167 / 0.62171
+     - 0.050 / 0.065
+     - -1.81 / -1.74
+     - 61.9 / 60.7
+     - 375 / 319
+   * - ss_1p08V_105C_poly_bcs
+     - 0.6172 / 0.6172
+     - 0.62229 / 0.62229
+     - 0.046 / 0.046
+     - -1.43 / -1.43
+     - 62.7 / 62.7
+     - 366 / 300
+   * - sf_1p08V_m40C_bcs
+     - 0.6172 / 0.6250
+     - 0.62314 / 0.62316
+     - 0.060 / 0.053
+     - -0.90 / -0.90
+     - 62.4 / 63.6
+     - 349 / 329
+
+The plain density of a 128-cycle record moves in steps of 1/128, and the
+equivalent density, which takes the end states in, moved by 4e-5 at most.
+The model's SNDR moved by up to 1.2 dB with its parameters, inside the
+spread of 2 to 3 dB that its start state and seed give (note 7.7), and the
+least is 60.7 dB at ff, 1.32 V, 105 C against 60 dB. The first run shared
+the machine with other runs, so its transistor records read long.
+
 8. Settling margin
 ==================
 
@@ -2212,9 +2343,9 @@ The faster step comes from the feedback factor, 0.450 to 0.524, and from
 inn's wiring. gm1/Cc at the loop's crossing (gain times frequency at
 120 MHz) moved from 287 to about 300 MHz at ss, 1.08 V, 105 C.
 
-The table compares the extracted core before (commit 4a0e607) and after
-the change (commit of this section), from `signoff sim` of ota_ac and
-integrator_step at every locked corner and temperature.
+The table compares the extracted core before (`signoff sim` of ota_ac and
+integrator_step on commit 4a0e607) and after the change (run S, the whole
+run that the README cites), at every locked corner and temperature.
 
 .. list-table::
    :header-rows: 1

@@ -96,18 +96,19 @@ def held_steps(t, vint, p2, vdd, prefix="", strict=True):
 
     A step that never settles stops the script when strict, and otherwise
     leaves its settling figures out, so that their rows fail as unmeasured
-    while the step sizes still print.
+    while the step sizes still print. Returns both steps in volts.
     """
     starts = crossings(t, p2, vdd / 2, rising=True)
     ends = crossings(t, p2, vdd / 2, rising=False)
     if starts.size < 2:
         raise ValueError("fewer than two phase-2 rises in the record")
-    times = []
+    times, steps = [], []
     for start in starts[-2:]:
         later = ends[ends > start]
         stop = (later[0] if later.size else t[-1]) - HOLD_END
         keep = t <= stop
         step = (sample(t, vint, [stop]) - sample(t, vint, [start]))[0]
+        steps.append(step)
         sense = "rise" if step > 0 else "fall"
         show(f"{prefix}step_{sense}_mv", 1e3 * step)
         try:
@@ -120,6 +121,7 @@ def held_steps(t, vint, p2, vdd, prefix="", strict=True):
         show(f"{prefix}settle_{sense}_ns", 1e9 * times[-1])
     if len(times) == 2:
         show(f"{prefix}settle_ns", 1e9 * max(times))
+    return steps
 
 
 def integrator_step(folder, vdd, least=LARGEST_STEP):
@@ -130,18 +132,10 @@ def integrator_step(folder, vdd, least=LARGEST_STEP):
     millivolts, whose settling says nothing of the row.
     """
     record = read_wrdata(folder / "integrator_step.txt")
-    t, vint, p2 = record.time, record.values[:, 0], record.values[:, 1]
-    starts = crossings(t, p2, vdd / 2, rising=True)[-2:]
-    ends = crossings(t, p2, vdd / 2, rising=False)
-    steps = []
-    for start in starts:
-        later = ends[ends > start]
-        stop = (later[0] if later.size else t[-1]) - HOLD_END
-        steps.append((sample(t, vint, [stop]) - sample(t, vint, [start]))[0])
-    if len(steps) == 2 and (min(steps) > -least or max(steps) < least):
+    steps = held_steps(record.time, record.values[:, 0], record.values[:, 1], vdd)
+    if min(steps) > -least or max(steps) < least:
         raise ValueError(f"held steps of {1e3 * steps[0]:.1f} and {1e3 * steps[1]:.1f} mV, "
                          f"not one rise and one fall of {1e3 * least:.0f} mV or more")
-    held_steps(t, vint, p2, vdd)
 
 
 def steps2(folder, vdd):

@@ -57,80 +57,80 @@ levels `integrator1` and `integrator2`, and its top cell.
 ## Results
 
 The table gives the worst figure of each row of the specification over the
-corners that the row names, from run O, one whole run of `.ci/run` (`make
-test`) on a clean clone of commit 0b3661b with an empty HOME, which took
-43 minutes on 8 cores and 195.2 CPU-minutes of analysis time (sdm 142.9,
-sdm2 51.7), over the 180 that the CI budget allows with sdm2 (listed in
-`signoff/pending`, design notes 7.8). Every
-bench simulates the drawn OTA core from its extraction, with the parallel
-fingers of each device merged, and the other blocks from their schematics.
-"Extracted" marks a transistor figure with the drawn core, "model" a figure
-of the behavioural model with the parameters that the model bench made at
-that corner in the same run.
+corners that the row names, from run S, one whole run of `.ci/run` (`make
+test`) on a clean clone of commit 5bc9c77 with an empty HOME and nothing
+else on the machine. Every bench simulates the drawn OTA core from its
+extraction, with the parallel fingers of each device merged, and the other
+blocks from their schematics. "Extracted" marks a transistor figure with
+the drawn core, "model" a figure of the behavioural model with the
+parameters that the model bench made at that corner in the same run.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| OTA DC gain into 0.4 pF | 55 dB min | 55.5 dB | ss, 1.08 V, -40 C corner at 105 C | extracted, ota_ac |
-| OTA unity-gain bandwidth into 0.4 pF | 200 MHz min | 341 MHz | ss, 1.08 V, 105 C, poly bcs | extracted, ota_ac |
-| OTA phase margin into 0.4 pF | 60 deg min | 61.3 deg | sf, 1.08 V, -40 C, bcs | extracted, ota_ac |
-| Integrator settling to 1% | 7 ns max | 6.85 ns | ss, 1.08 V, 105 C, poly bcs | extracted OTA, integrator_step |
-| Input offset sigma, 16 samples | 5 mV max | 1.91 mV | ff, 1.32 V, 105 C | extracted OTA, offset, 48 samples at three corners |
-| Power at typical | 1.5 mW max | 1.23 mW | tt, 1.20 V, 27 C | extracted OTA, spectrum |
-| SNDR, -6 dBFS, 500 kHz band, transistors | 42 dB min | 49.3 dB (raw in-band bins 44.0 dB) | tt, 1.20 V, 27 C | extracted OTA, spectrum, 1024 counted cycles, fitted noise shape |
-| Ones density at +FS/4, 512 cycles | 0.600 to 0.650 | 0.621 to 0.623 | tt, 1.20 V, 27 C and ss, 1.08 V, -40 C (0.621) | extracted OTA, modulator, all five corners |
-| SNDR, -6 dBFS, from the model | 42 dB min | 46.9 dB, 46.9 to 48.9 over the corners | ss, 1.08 V, 105 C, poly bcs | model |
-| SNR, -3 dBFS, from the model (stretch) | 50 dB min | 51.2 dB | sf, 1.08 V, -40 C, bcs | model |
-| Model against transistors, +FS/4, 512 cycles | 1% FS max | 0.19% FS | ff, 1.32 V, 105 C | model and extracted OTA, model bench |
+| OTA DC gain into 0.4 pF | 55 dB min | 56.6 dB | sf, 1.08 V, -40 C, bcs corner at 105 C | extracted, ota_ac |
+| OTA unity-gain bandwidth into 0.4 pF | 200 MHz min | 360 MHz | ss, 1.08 V, 105 C, poly bcs | extracted, ota_ac |
+| OTA phase margin into 0.4 pF | 60 deg min | 63.6 deg (62.6 deg at 11 uA) | sf, 1.08 V, -40 C, bcs | extracted, ota_ac |
+| Integrator settling to 1% | 7 ns max | 5.64 ns (5.99 ns at 9 uA, 5.64 ns at 45 and 55% duty) | ss, 1.08 V, 105 C, poly bcs | extracted OTA, integrator_step |
+| Input offset sigma, 16 samples | 5 mV max | 3.00 mV | ff, 1.32 V, 105 C | extracted OTA, offset, 48 samples at three corners |
+| Power at typical | 1.5 mW max | 1.28 mW | tt, 1.20 V, 27 C | extracted OTA, spectrum |
+| SNDR, -6 dBFS, 500 kHz band, transistors | 42 dB min | 50.0 dB (raw in-band bins 48.6 dB) | tt, 1.20 V, 27 C | extracted OTA, spectrum, 1024 counted cycles, fitted noise shape |
+| Ones density at +FS/4, 512 cycles | 0.600 to 0.650 | 0.619 to 0.623 | tt, 1.20 V, 27 C (0.619) | extracted OTA, model bench, all five corners |
+| SNDR, -6 dBFS, from the model | 42 dB min | 45.6 dB, 45.6 to 49.3 over the corners | ss, 1.08 V, -40 C | model |
+| SNR, -3 dBFS, from the model (stretch) | 50 dB min | 51.7 dB | ff, 1.32 V, 105 C | model |
+| Model against transistors, +FS/4, 512 cycles | 1% FS max | 0.15% FS | tt, 1.20 V, 27 C | model and extracted OTA, model bench |
 
-The model figures moved against run M (the run before the second-order
-loop), because the model's noise is now a sampled-noise estimate (datasheet
-section 9). The first-order circuit did not change, but its boosted switch
-and DAC switches became cells of their own, which reorders the mismatch
-draws: the offset sigma moved from 1.89 to 1.91 mV and the transistor SNDR
-from 49.32 to 49.35 dB, and the other transistor figures are equal.
+Against run O the amplifier was redesigned for settling margin (design
+notes section 8): a smaller input pair, a wider second stage and mirror, a
+smaller Cc, a capacitor on M9's gate and a shorter inverting input in the
+drawn core. The step at ss, 1.08 V, 105 C, poly bcs moved from 6.85 to
+5.64 ns and the least phase margin from 61.3 to 63.6 deg. The smaller pair
+raised the offset sigma from 1.91 to 3.00 mV. The model's SNDR at the cold
+corners fell, because the noise deck now holds the closed right-plate
+switch's gate at its boosted level, where before its DC solution left both
+switches nearly off and the estimate read low (datasheet section 9).
 
 The second-order loop sdm2 has rows of the design's own in
 `signoff/sdm2.toml`, at the same five corners, from the same run.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| Phase margin of each OTA in its own loop, both phases | 60 deg min | 77.4 deg (first), 80.6 deg (second) | ff, 1.32 V at -40 C | extracted, loops2 |
-| Step of each integrator to 1% | 7 ns max | 4.84 ns (first), 6.66 ns (second) | ss, 1.08 V, 105 C, poly bcs | extracted, steps2 |
-| Ones density at +FS/4, 128 counted cycles (512 at typical) | 0.600 to 0.650 | 0.617 to 0.625 | ss, 1.08 V, -40 C (0.617) | extracted, model bench |
-| Model against transistors, +FS/4, 512 cycles | 1% FS max | 0.057% FS | tt, 1.20 V, 27 C | model and extracted, model bench |
-| SNDR, -6 dBFS, from the model | 60 dB min | 59.7 dB, missed; 59.7 to 68.3 over the corners, one seed each (median 59.5 dB over 35 seeds and starts at tt) | ff, 1.32 V, 105 C | model |
-| Return after 64 cycles of overload | 64 cycles max | 12 cycles | sf, 1.08 V, -40 C, bcs | model |
-| Power at +FS/4 | 3.0 mW max | 2.64 mW | tt, 1.20 V, 27 C | extracted, model bench |
-| SNDR, -6 dBFS, transistors, 1024 cycles (`make sdm2-long`) | 60 dB min | 67.5 dB (raw in-band bins 67.0 dB) | tt, 1.20 V, 27 C | extracted, commit 093386d |
+| Phase margin of each OTA in its own loop, both phases | 60 deg min | 79.1 deg (first), 81.8 deg (second) | ff, 1.32 V at -40 C | extracted, loops2 |
+| Step of each integrator to 1% | 7 ns max | 4.70 ns (first), 6.30 ns (second) | ss, 1.08 V, 105 C, poly bcs (first); ss, 1.08 V, -40 C corner at 105 C (second) | extracted, steps2 |
+| Ones density at +FS/4, 128 counted cycles (512 at typical) | 0.600 to 0.650 | 0.617 to 0.625 | ff, 1.32 V, 105 C and ss, 1.08 V, 105 C, poly bcs (0.617) | extracted, model bench |
+| Model against transistors, +FS/4, 512 cycles | 1% FS max | 0.072% FS | tt, 1.20 V, 27 C | model and extracted, model bench |
+| SNDR, -6 dBFS, from the model | 60 dB min | 60.7 dB, 60.7 to 65.0 dB over the corners, one seed each | ff, 1.32 V, 105 C | model |
+| Return after 64 cycles of overload | 64 cycles max | 13 cycles | tt, 1.20 V, 27 C | model |
+| Power at +FS/4 | 3.0 mW max | 2.74 mW | tt, 1.20 V, 27 C | extracted, model bench |
+| SNDR, -6 dBFS, transistors, 1024 cycles (`make sdm2-long`) | 60 dB min | 67.5 dB (raw in-band bins 67.0 dB) | tt, 1.20 V, 27 C | extracted, commit 093386d, before the redesign of the amplifier, not rerun |
 
 The drawn core passes DRC and LVS, and the project's own check of LU.b and
-the wide-metal spacing finds no violation; `signoff run signoff/ota.toml`
-ends SIGNOFF PASS. Five planted faults, each a patch in `tests/faults/`
-that signoff applies to a copy, are caught in run O: a Via1 left out of the
-layout (LVS of `signoff/ota.toml`), M8's gate on vdd in place of the
-replica node (phase margin of the extracted core, 49.1 deg at ff, 1.32 V,
--40 C), the clock NOR held off by p2 in place of p2d (the non-overlap at
-typical in `signoff/sdm.toml`, 77.7 ps), the input switch S1 and the gate boost of
-the right-plate switch S3 on swapped phases (the nominal offset at typical,
--27.9 mV; since run Q the fault is held to the model agreement at typical,
-which it misses with 2.35% FS), and C3 of sdm2's second integrator on swapped phases
-(its step at typical, -4.7 mV against -180 to -220 mV). The datasheet (doc/datasheet.rst) has
-the other figures.
+the wide-metal spacing finds no violation. Five planted faults, each a
+patch in `tests/faults/` that signoff applies to a copy, are caught in run
+S: a Via1 left out of the layout (LVS of `signoff/ota.toml`), M8's gate on
+vdd in place of the replica node (phase margin of the extracted core,
+57.5 deg at ff, 1.32 V, -40 C), the
+clock NOR held off by p2 in place of p2d (the non-overlap at typical in
+`signoff/sdm.toml`, 77.7 ps), the input switch S1 and the gate boost of the
+right-plate switch S3 on swapped phases (the model agreement at typical,
+2.36% FS, because the model takes the zero-input offset of -27.7 mV and
+misses the part of S1's charge that moves with the input), and C3 of sdm2's
+second integrator on swapped phases (its step at typical, -3.2 mV against
+-180 to -220 mV). The datasheet (doc/datasheet.rst) has the other figures.
 
 Every row of the specification is met on the extracted core at every locked
-corner and temperature. `signoff run signoff/sdm.toml` ends SIGNOFF OPEN,
-because two rows of the project's own miss and stand in `signoff/pending`
-with their figures: the compensation zero over the output pole (0.73 to
-1.69 against 0.7 to 1.43) and the integrator step with the bench current
-10% low (7.05 ns at ss, 1.08 V, 105 C, poly bcs). `signoff run
-signoff/sdm2.toml` ends SIGNOFF OPEN on the model's SNDR at ff, 1.32 V,
-105 C, where the bias noise of the first OTA's vcmi sets the noise of a
-sample (design notes 7.7). The crossings of every process corner, both
-supply ends, both temperature ends and both passive corners are tabled in
-`doc/crossings_before.md` (first cut, schematic) and `doc/crossings_after.md`
-(redesigned circuit, extracted core), where the DC gain misses at fs,
-1.08 V, 105 C, wcs (54.7 dB, listed). The design notes and the review record
-keep what was tried.
+corner and temperature. The short benches also meet their rows at the 40
+crossings of process, supply, temperature and passives (`make crossings`
+on commit fac87d7, whose circuits equal run S's, in doc/crossings_after.md),
+the DC gain now among them (55.9 dB at least). `signoff run
+signoff/ota.toml` and `signoff run signoff/sdm2.toml` end SIGNOFF PASS.
+`signoff run signoff/sdm.toml` ends SIGNOFF OPEN, because one row of the
+project's own misses and stands in `signoff/pending` with its figure: the
+compensation zero over the output pole, 0.69 to 1.46 against 0.7 to 1.43,
+which three recorded attempts did not bring inside (design notes 8.5). The
+headroom rows of the crossings (schematic) stand there too, and so does
+the run time: run S took 153.5 CPU-minutes against the 150 that a 2-core
+machine allows within 120 minutes (design notes 7.8). The design notes and
+the review record keep what was tried.
 
 ## Tools
 
@@ -174,22 +174,23 @@ integration runs, and it ends with the CPU time of every ngspice run and
 their total.
 
 The table gives the CPU time of each target with the layout already drawn.
-The figures of `make`, `make spectrum` and `make low-input` are the user and
-system time of the whole target, measured on the sources of commit ad014ac
-(before the redesign of the amplifier and the right-plate switches), and
-the others are the analysis time of their ngspice runs. Targets marked "not
-measured" have not been run since the step limit at the strobe came in.
+The figures of `make` are the user and system time of the whole target on
+commit fac87d7, those of `make spectrum` and `make low-input` the same on
+the sources of commit ad014ac (before both redesigns of the amplifier), and
+the others the analysis time of their ngspice runs.
 
 | Target | CPU time |
 |---|---|
-| `make` | 5.7 min, one modulator run |
-| `make sdm2` | 17.5 min, the model bench of sdm2 at typical (run O's run of it) |
-| `make spectrum` | 11.1 min, one spectrum run |
-| `make test` | 195.2 min of analysis time in 264 ngspice runs (run O), and about 2 min of pytest |
+| `make` | 8.8 min, one modulator run (commit fac87d7) |
+| `make sdm2` | about 24 min, the model bench of sdm2 at typical (run S's run of it) |
+| `make spectrum` | 11.1 min, one spectrum run (commit ad014ac) |
+| `make test` | 153.5 min of analysis time in 259 ngspice runs (run S, 51 minutes on 8 cores), and about 1 min of pytest |
+| `make crossings` | 51.0 min of analysis time in 280 runs (commit fac87d7) |
+| `make long-spectrum` | 35.3 min of analysis time in one run (commit fac87d7) |
 | `make sdm2-long` | 127 min of analysis time in five runs (commit 093386d, five runs at once) |
-| `make low-input` | 5.6 min, one modulator run |
+| `make low-input` | 5.6 min, one modulator run (commit ad014ac) |
 | `make layout`, `make pex`, `make picture` | under 0.1 min each |
-| `make crossings`, `make model-sweeps`, `make model2-sweeps`, `make model-hot`, `make long-spectrum`, `make plots` | not measured |
+| `make model-sweeps`, `make model2-sweeps`, `make model-hot`, `make plots` | not measured |
 
 ## Layout of the repository
 
