@@ -14,7 +14,7 @@
 * 1.08 V, 105 C and stays out of triode there.
 XMb   ibias ibias vss  vss sg13_lv_nmos w=8u    l=0.9u  ng=2   $ 10 uA diode, two fingers at 5 uA
 XM5   tail  ibias vss  vss sg13_lv_nmos w=120u  l=0.9u  ng=30  $ I5 about 140 uA at tt, gm1 for settling at ss 105 C
-XM7   out   g7    vss  vss sg13_lv_nmos w=148u  l=1.8u  ng=37  $ I6 about 490 uA at tt, Vdsat6 just over 0.2 V at ss 105 C
+XM7   out   g7    vss  vss sg13_lv_nmos w=148u  l=1.8u  ng=37  $ I6 about 490 uA at tt, Vdsat6 of 0.19 V at ss 105 C
 XM9   a     g9    vss  vss sg13_lv_nmos w=28u   l=0.9u  ng=7   $ about 40 uA into node A, shared by M11 and M10
 
 * The tail swings by tens of millivolts at each integrating phase and kicks
@@ -43,7 +43,7 @@ XM1   d1    inp   tail vss sg13_lv_nmos w=26.4u l=0.3u  ng=8   $ 7.9 um2, small 
 XM2   d2    inn   tail vss sg13_lv_nmos w=26.4u l=0.3u  ng=8   $ matched to M1; gm/Id 15 to 18, moderate inversion
 XM1C  x     vcas  d1   vss sg13_lv_nmos w=16u   l=0.3u  ng=4   $ short, so its source pole stays well above the UGB
 XM2C  y     vcas  d2   vss sg13_lv_nmos w=16u   l=0.3u  ng=4   $ matched to M1C
-XM3   y     y     vdd  vdd sg13_lv_pmos w=15.6u l=0.26u ng=4   $ at M6's Vsg, long for first-stage gain, mirror pole near 1.3 GHz
+XM3   y     y     vdd  vdd sg13_lv_pmos w=15.6u l=0.26u ng=4   $ at M6's Vsg, long for first-stage gain
 XM4   x     y     vdd  vdd sg13_lv_pmos w=15.6u l=0.26u ng=4   $ matched to M3
 
 * ----------------------------------------------------------------------------

@@ -2326,14 +2326,16 @@ smaller pair gives back on a smaller Cc.
   rises by 1.67 times, to about 2 mV for the pair.
 - Cc at 15.5 um square (0.36 pF) in place of 16 um.
 - M6 and every PMOS biased from node A (M11, MP7, M12, M13) 1.5 times as
-  wide (M6 on 24 fingers), so every current stays and X rises by about
-  25 mV at ss, 1.08 V, 105 C. The stack below X gains that room and Vdsat6
-  falls by 12 mV.
+  wide (M6 on 24 fingers), so every current stays and X rises from 0.533
+  to 0.566 V at ss, 1.08 V, 105 C on the schematic. The stack below X gains
+  that room and Vdsat6 falls from 203 to 188 mV.
 - M3 and M4 at 15.6/0.26 um in place of 8.8/0.22 um, at M6's Vsg, for
-  1.7 dB more first-stage gain. Their mirror pole falls to about 1.3 GHz.
-- R2 at 28 um in place of 36 um, which moves about 25 mV from the pair to
-  the cascode at the hot corners with the poly at wcs, where the cascode
-  was in triode.
+  1.7 dB more gain at every corner. The longer mirror lowers its own pole,
+  which costs about 3 deg at sf, -40 C, and Cc at 15.5 um in place of
+  15.25 um buys it back.
+- R2 at 28 um in place of 36 um, which moves about 30 mV from the pair to
+  the cascode at the hot corners, where the cascode was in triode with the
+  poly at wcs.
 - CG9, 0.3 pF from M9's gate to vss (section 8.6).
 - In the drawn core, inn's trunk stands beside the pair row in place of
   the left channel, and inn's gate track lies next to the vss track, not
@@ -2341,7 +2343,8 @@ smaller pair gives back on a smaller Cc.
 
 The faster step comes from the feedback factor, 0.450 to 0.524, and from
 inn's wiring. gm1/Cc at the loop's crossing (gain times frequency at
-120 MHz) moved from 287 to about 300 MHz at ss, 1.08 V, 105 C.
+120 MHz) stayed near 290 MHz at ss, 1.08 V, 105 C, poly bcs (287 MHz on
+the schematic before, 290 MHz extracted in run S).
 
 The table compares the extracted core before (`signoff sim` of ota_ac and
 integrator_step on commit 4a0e607) and after the change (run S, the whole
@@ -2384,9 +2387,10 @@ run that the README cites), at every locked corner and temperature.
 
 The tail stays within 10 mV of its Vdsat at ss, 1.08 V, 105 C, poly
 bcs, against the 30 mV that was aimed at. The stack below X holds about
-55 mV over the three devices' own Vdsat there, and the poly corners move
-R1's and R2's drops by about 30 and 55 mV, so no split of that room gives
-the tail 30 mV and keeps the cascode saturated at both poly corners. The
+70 mV over the three devices' own Vdsat there and with the poly at wcs,
+but the poly corner moves the tail by 30 mV and the cascode by 57 mV, so
+no split of that room gives the tail 30 mV and keeps the cascode
+saturated at both poly corners. The
 DC gain is 56 dB or more at every locked point with the tail as it is.
 
 8.4 Start state of the step bench
