@@ -118,10 +118,11 @@ second integrator on swapped phases (its step at typical, -3.2 mV against
 -180 to -220 mV). The datasheet (doc/datasheet.rst) has the other figures.
 
 Every row of the specification is met on the extracted core at every locked
-corner and temperature. The short benches also meet their rows at the 40
-crossings of process, supply, temperature and passives (`make crossings`
-on commit fac87d7, whose circuits equal run S's, in doc/crossings_after.md),
-the DC gain now among them (55.9 dB at least). `signoff run
+corner and temperature. The short benches also meet every row of the
+specification at the 40 crossings of process, supply, temperature and
+passives (`make crossings` on commit fac87d7, whose circuits equal run S's,
+in doc/crossings_after.md), the DC gain now among them (55.9 dB at least),
+while zero_tracking misses there too (0.49 to 1.63). `signoff run
 signoff/ota.toml` and `signoff run signoff/sdm2.toml` end SIGNOFF PASS.
 `signoff run signoff/sdm.toml` ends SIGNOFF OPEN, because one row of the
 project's own misses and stands in `signoff/pending` with its figure: the
