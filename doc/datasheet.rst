@@ -262,13 +262,13 @@ spectrum deck equal those of run S): 49.4 dB from the fitted shape and
 2118 s of analysis time, which is why CI runs the 1024-cycle record.
 
 The model's SNDR moves with its start state and noise seed. At the typical
-corner it reads 46.5 to 50.0 dB (median 48.3 dB) over seven start states of
+corner it reads 47.2 to 51.9 dB (median 49.1 dB) over seven start states of
 vint and five seeds, and it is plotted against the input level below, from
 `make model-sweeps` with the parameters that the model bench made at that
-corner in a `signoff sim` run on a clean clone of commit 79dd17b, before
-the redesign of the amplifier (doc/model_sweeps_tt_1p20V_27C.md), and not
-rerun since. Before the sampled-noise estimate the same sweep read 44.7 to
-49.0 dB (median 46.9 dB).
+corner in a `signoff sim` run on a clean clone of commit 4d5da42, whose
+circuits, benches and model equal those of run S
+(doc/model_sweeps_tt_1p20V_27C.md). Before the redesign of the amplifier
+(commit 79dd17b) the same sweep read 46.5 to 50.0 dB (median 48.3 dB).
 
 .. image:: sndr_level.png
    :width: 70%
@@ -1004,15 +1004,18 @@ full-scale sine, the model's integrators return within 0.3 V of their
 centres within 5 to 13 cycles over the corners of run S.
 
 The model spectra of both loops at the typical corner, each with its own
-parameters of run S, are plotted below, with their SNDR against the input
-level from sweeps made before the redesign of the amplifier and not rerun.
-The second order's sweep runs `python3 -m flaxsig.model_sweeps` (the
-second step of `make model2-sweeps`) on the parameters of run O
-(doc/model2_sweeps_tt_1p20V_27C.md), and reads 58.3 to 61.4 dB (median 59.5 dB) over seven start
-states of y2 and five seeds at -6 dBFS, and 60.4 to 61.6 dB over tones from
-23 to 477 kHz. The first order's is that of section 5. The in-band floor of
-the second order is the white noise of the estimate, not the shaped
-quantization noise.
+parameters of run S, are plotted below with their SNDR against the input
+level. The second order's sweep runs `python3 -m flaxsig.model_sweeps` (the
+second step of `make model2-sweeps`) on the parameters that its model bench
+made at that corner in a `signoff sim` run on a clean clone of commit
+4d5da42, whose circuits, benches and model equal those of run S
+(doc/model2_sweeps_tt_1p20V_27C.md). It reads 60.0 to 63.2 dB (median
+61.5 dB) over seven start states of y2 and five seeds at -6 dBFS, against
+58.3 to 61.4 dB (median 59.5 dB) on the parameters of run O, before the
+pairing of section 9, CG9 and the redesign of the amplifier,
+and 62.7 to 63.9 dB over tones from 23 to 477 kHz. The first order's sweep
+is that of section 5. The in-band floor of the second order is the white
+noise of the estimate, not the shaped quantization noise.
 
 .. image:: spectrum2.png
    :width: 80%

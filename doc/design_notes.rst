@@ -2414,7 +2414,7 @@ longer pass as a fast step (tests/test_post.py).
 W6 of the review of the drawn core asked for the fit's C_X against a
 direct AC figure at X. A current injected into X with the input shorted
 gives the admittance of node X less the Cc branch. Its capacitive part
-on the first cut's schematic reads 340, 205, 182 and 172 fF at 100, 200,
+on the schematic of commit 4a0e607 reads 340, 205, 182 and 172 fF at 100, 200,
 400 and 800 MHz at ss, 1.08 V, 105 C, poly bcs, and 496, 377, 221 and
 189 fF at ff, 1.32 V, -40 C, where the fit gives 238 and 443 fF. The
 fit's C_X is therefore right for the band it is fitted over. Above
