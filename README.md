@@ -175,8 +175,8 @@ integration runs, and it ends with the CPU time of every ngspice run and
 their total.
 
 The table gives the CPU time of each target with the layout already drawn.
-The figures of `make` are the user and system time of the whole target on
-commit fac87d7, those of `make spectrum` and `make low-input` the same on
+The figures of `make` and of the model sweeps are the user time of the
+whole target, those of `make spectrum` and `make low-input` the same on
 the sources of commit ad014ac (before both redesigns of the amplifier), and
 the others the analysis time of their ngspice runs.
 
@@ -191,7 +191,8 @@ the others the analysis time of their ngspice runs.
 | `make sdm2-long` | 127 min of analysis time in five runs (commit 093386d, five runs at once) |
 | `make low-input` | 5.6 min, one modulator run (commit ad014ac) |
 | `make layout`, `make pex`, `make picture` | under 0.1 min each |
-| `make model-sweeps`, `make model2-sweeps`, `make model-hot`, `make plots` | not measured |
+| `make model-sweeps`, `make model2-sweeps` | 10.0 and 18.8 min, user time of the whole target with its model bench (commit 4d5da42) |
+| `make model-hot`, `make plots` | not measured |
 
 ## Layout of the repository
 
