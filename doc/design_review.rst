@@ -741,4 +741,6 @@ whole run of `.ci/run` that the README cites.
        core, the dead figure was dropped, and the M3 and M4 change and the
        wider second stage lift the gain at the crossings (design notes
        8.3).
-     - doc/long_spectrum.md, doc/crossings_after.md, doc/headroom_after.md
+     - doc/long_spectrum.md, doc/crossings_after.md, doc/headroom_after.md;
+       the model sweeps of both loops were rerun too
+       (doc/model_sweeps_tt_1p20V_27C.md, doc/model2_sweeps_tt_1p20V_27C.md)
