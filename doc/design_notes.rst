@@ -1668,9 +1668,9 @@ of the OTA's noise, with or without the pairing, and reads low. At
 ff, 1.32 V, 105 C the gates rest at 1.20 V and both switches conduct.
 Fix: the noise deck now holds the closed switch's gate at vdd + 0.4 V and
 the open one's at 0, as the loop-gain bench does. At ss, 1.08 V, -40 C
-sdm2's first integrator then reads 510 uV a sample in place of 276 uV and
-its SNDR 65.0 dB in place of 67.0 dB (run S), and the first-order loop
-494 uV (datasheet section 9).
+sdm2's first integrator reads 510 uV a sample and 65.0 dB in run S, with
+the redesigned amplifier of section 8 as well, against 276 uV and 67.0 dB
+on commit bc97bc2, and the first-order loop 494 uV (datasheet section 9).
 
 The SNDR column is the bench's one seed and start, after and (before). The
 model sweeps' 35 seeds and start states at -6 dBFS, run on the parameters
